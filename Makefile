@@ -1,0 +1,77 @@
+# ============================================================================
+# Makefile   Build, simulate and sign off OCOLA
+# ============================================================================
+
+SHELL   := /bin/bash
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+CONFIG  := signoff/ocola.toml
+BENCH   ?= ac
+CORNER  ?= tt
+
+# posts of the sign-off runs find the project's Python first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all setup logic prbs gmid top sim pytest test signoff lock clean
+
+all: setup
+
+setup: $(VENV)/.done logic
+
+# ----------------------------------------------------------------------------
+# Python and logic
+# ----------------------------------------------------------------------------
+
+$(VENV)/.done: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+logic: build/logic/ocola_cal
+
+build/logic/ocola_cal: rtl/ocola_cal.sv rtl/ocola_cal_cosim.sv
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ rtl/ocola_cal_cosim.sv rtl/ocola_cal.sv
+
+# ----------------------------------------------------------------------------
+# Generated sources
+# ----------------------------------------------------------------------------
+
+prbs: $(VENV)/.done
+	$(PYTHON) -m ocola.prbs benches/prbs7.inc
+
+gmid: $(VENV)/.done
+	$(PYTHON) gmid/gmid.py gmid/tables
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+# the main job: whole circuit with its logic at typical
+top: setup
+	signoff sim $(CONFIG) top --corner tt
+
+# one bench at one corner while designing, e.g. make sim BENCH=eye CORNER=ss_hot
+sim: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	signoff run $(CONFIG)
+
+lock:
+	signoff lock
+
+test: pytest lock
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,27 @@
+* ============================================================================
+* fixture.inc   Supplies, 50 ohm source, coupling and output loads
+* ============================================================================
+* The deck drives the open-circuit source voltages sp and sn.
+
+.param code=2
+
+vdd    vdd  0  {vdd}
+vss    vss  0  0
+iref   vdd  ibias  50u
+
+* source, 50 ohm per side, coupled off chip
+rsp    sp   spr  50
+rsn    sn   snr  50
+ccp    spr  inp  100n
+ccn    snr  inn  100n
+
+xdut   inp inn outp outn ibias clk peak0 peak1 short comp_en
++      d0 d1 d2 d3 d4 d5 half comp vdd vss ocola
+
+* next stage, 50 fF each side
+clp    outp 0  50f
+cln    outn 0  50f
+
+* peaking code
+vpeak0 peak0 0 {vdd*(code-2*floor(code/2))}
+vpeak1 peak1 0 {vdd*floor(code/2)}

@@ -1,0 +1,22 @@
+* noise.sp   OCOLA input noise, clock stopped, referred to the source
+
+.include ../cells/ocola.spice
+.include fixture.inc
+.include tied.inc
+
+* KLU gives wrong noise, so the sparse solver is selected
+.options sparse
+
+vsp    sp  0  dc 0 ac 1
+vsn    sn  0  dc 0
+
+.control
+noise v(outp,outn) vsp dec 20 1e5 2e9
+setplot noise1
+write noise.raw onoise_spectrum inoise_spectrum
+ac dec 20 1e5 2e9
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+write noise_gain.raw h
+.endc
+
+.end

@@ -1,0 +1,86 @@
+* ============================================================================
+* ocola_bias.spice   Bias mirrors and input common-mode replica
+* ============================================================================
+
+.subckt ocola_bias ibias nb pb nbd vcm vdd vss
+
+* ----------------------------------------------------------------------------
+* Reference
+* ----------------------------------------------------------------------------
+* five 10 uA units, 2 uA/um, gm/ID 13.8 and gm/gds 148 at tt
+xref1   ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xref2   ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xref3   ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xref4   ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xref5   ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* PMOS mirror feed, 20 uA
+xsink1  pmir  ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink2  pmir  ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ----------------------------------------------------------------------------
+* PMOS mirror
+* ----------------------------------------------------------------------------
+* 10 uA units at 0.5 uA/um. Length 1 um keeps the copies within 4 % at
+* ss_cold, where the outputs see 0.5 V less Vsd than the diode.
+xpdio1  pmir  pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpdio2  pmir  pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpnb1   nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpnb2   nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpnbd   nbd   pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* ----------------------------------------------------------------------------
+* Tail and DAC diodes
+* ----------------------------------------------------------------------------
+* one tail unit, 20 uA, 4 uA/um, gm/ID 13.6 at tt
+xnb     nb    nb   vss vss sky130_fd_pr__nfet_01v8 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58
+
+* four DAC units, 2.5 uA each
+xnbd1   nbd   nbd  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4   ad=0.145 as=0.145 pd=1.58  ps=1.58
+xnbd2   nbd   nbd  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4   ad=0.145 as=0.145 pd=1.58  ps=1.58
+xnbd3   nbd   nbd  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4   ad=0.145 as=0.145 pd=1.58  ps=1.58
+xnbd4   nbd   nbd  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4   ad=0.145 as=0.145 pd=1.58  ps=1.58
+
+* ----------------------------------------------------------------------------
+* Stage 1 replicas
+* ----------------------------------------------------------------------------
+* These sizes copy stage 1's input device and load, and must follow them.
+* The input replica runs at stage 1's current density (2.0 um at L 0.25 for
+* 20 uA, 10 uA/um). The load replica carries 50 uA at the stage 1 load's
+* 4.5 uA/um, so vcm sits at that load's Vgs below vdd.
+
+* half stage for pb: bleed diode over the input replica over one tail unit
+xbleed1 pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xbleed2 pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xinput  pb    vcm   tail  vss sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.25 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xtail   tail  nb    vss   vss sky130_fd_pr__nfet_01v8     w=5    l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58
+
+* load replica for vcm, 50 uA
+xload   vdd   gate  vcm   vss sky130_fd_pr__nfet_01v8_lvt w=11.1 l=0.5  ad=3.22  as=3.22  pd=22.78 ps=22.78
+
+* gate fed through poly as in the load, it carries no current at DC
+xrf     vdd   gate  vss       sky130_fd_pr__res_high_po   w=0.69 l=16
+
+* 2.5 tail units, 50 uA
+xsinkv1 vcm   nb    vss   vss sky130_fd_pr__nfet_01v8     w=5    l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58
+xsinkv2 vcm   nb    vss   vss sky130_fd_pr__nfet_01v8     w=5    l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58
+xsinkv3 vcm   nb    vss   vss sky130_fd_pr__nfet_01v8     w=2.5  l=0.5  ad=0.725 as=0.725 pd=5.58  ps=5.58
+
+* ----------------------------------------------------------------------------
+* vcm decoupling
+* ----------------------------------------------------------------------------
+* 3.6 pF. vcm sinks no more than the 50 uA above, so a positive common-mode
+* step at the pins recovers slowly (about 3 ms for 0.5 V through 100 nF).
+xcvcm1  vcm   vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvcm2  vcm   vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+* nb, pb and nbd run the length of the chain and the DAC
+cwnb    nb    vss 50f
+cwpb    pb    vss 50f
+cwnbd   nbd   vss 30f
+cwvcm   vcm   vss 20f
+
+.ends ocola_bias

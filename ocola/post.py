@@ -1,0 +1,158 @@
+# ============================================================================
+# post.py   Figures of the benches from their raw files
+# ============================================================================
+"""Print a bench's figures as 'name = number' from the raw file of its run.
+
+Usage: python3 -m ocola.post BENCH [FOLDER]
+FOLDER defaults to $SIGNOFF_DIR, the run folder of the sign-off tool.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, raw
+from .prbs import UNIT, prbs7
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 127
+
+
+def plan(path=ROOT / "benches/top_plan.inc"):
+    """The .param values of a bench's timing plan, in seconds."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    values = {}
+    for name, number, suffix in re.findall(r"(?m)^\.param\s+(\w+)\s*=\s*([-+\d.e]+)([fpnum]?)s?\s*$", path.read_text()):
+        values[name] = float(number) * scale.get(suffix, 1.0)
+    return values
+
+
+def show(name, value, digits=4):
+    print(f"{name} = {raw.finite(value, name):.{digits}g}")
+
+
+def differential(traces, positive, negative):
+    return np.real(traces[positive]) - np.real(traces[negative])
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def ac(folder):
+    frequency, traces = raw.read(folder / "ac.raw", ["v(h)"])
+    response = traces["v(h)"]
+    show("gain_db", measure.gain_db(frequency, response))
+    show("bw_ghz", measure.bandwidth_hz(frequency, response) / 1e9)
+    show("peaking_db", measure.peaking_db(frequency, response))
+
+
+def stability(folder):
+    time, traces = raw.read(folder / "stability.raw", ["v(outp)", "v(outn)"])
+    values = plan(ROOT / "benches/stability_plan.inc")
+    output = differential(traces, "v(outp)", "v(outn)")
+    show("ring_pct", measure.ringing_pct(time, output, values["t_step"], values["t_settle"]))
+
+
+def eye(folder):
+    time, traces = raw.read(folder / "eye.raw", ["v(outp)", "v(outn)"])
+    output = differential(traces, "v(outp)", "v(outn)")
+    opening, _ = measure.eye_opening_ui(time, output, UNIT, time[-1] - 2 * PERIOD * UNIT, time[-1])
+    show("eye_ui", opening)
+
+
+def noise(folder):
+    frequency, traces = raw.read(folder / "noise.raw", ["inoise_spectrum", "onoise_spectrum"])
+    pins_frequency, gain = raw.read(folder / "noise_gain.raw", ["v(h)"])
+    source = measure.integrated_noise(frequency, traces["inoise_spectrum"], 1e6, 1e9)
+    pins = np.abs(traces["onoise_spectrum"]) / np.interp(frequency, pins_frequency, np.abs(gain["v(h)"]))
+    show("vn_uvrms", source * 1e6)
+    show("vn_pins_uvrms", measure.integrated_noise(frequency, pins, 1e6, 1e9) * 1e6)
+    at_10mhz = np.interp(1e7, frequency, pins)
+    show("vn_pins_10mhz_nv", at_10mhz * 1e9)
+
+
+def offset_from_ramps(time, output, pins, windows):
+    """Input at the pins where the output crosses zero, averaged over ramps.
+
+    Up and down ramps are averaged, so the chain's delay cancels.
+    """
+    found = []
+    for start, stop in windows:
+        times, _ = measure.crossings(time, output)
+        inside = times[(times > start) & (times < stop)]
+        if len(inside) == 0:
+            raise measure.MeasureError(f"the output never crosses zero in the ramp {start:.4g} s to {stop:.4g} s")
+        found.append(np.interp(inside[0], time, pins))
+    return float(np.mean(found))
+
+
+def top(folder):
+    names = ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(clk)", "v(adone)", "v(short)",
+             *(f"v(d{bit})" for bit in range(5, -1, -1)), "v(comp)"]
+    time, traces = raw.read(folder / "top.raw", names)
+    values = plan()
+    output = differential(traces, "v(outp)", "v(outn)")
+    pins = differential(traces, "v(inp)", "v(inn)")
+    high = np.max(traces["v(clk)"]) / 2
+
+    pre = offset_from_ramps(time, output, pins, [(values["t_pre_up"], values["t_pre_down"]),
+                                                  (values["t_pre_down"], values["t_pre_end"])])
+    post = offset_from_ramps(time, output, pins, [(values["t_post_up"], values["t_post_down"]),
+                                                   (values["t_post_down"], values["t_post_end"])])
+
+    # calibration trace, sampled at every rising clock edge
+    edges, direction = measure.crossings(time, traces["v(clk)"], high)
+    edges = edges[(direction > 0) & (edges > values["t_rst"]) & (edges < values["t_post"])]
+    code_trace = sum((np.interp(edges, time, traces[f"v(d{bit})"]) > high).astype(int) << bit for bit in range(6))
+    comp_trace = np.interp(edges - 1e-9, time, traces["v(comp)"]) > high
+    short_trace = np.interp(edges + 1e-9, time, traces["v(short)"]) > high
+    print("calibration trace: cycle, trim after the edge, comparator before it, short")
+    for cycle, (code, comp, short) in enumerate(zip(code_trace, comp_trace, short_trace)):
+        print(f"  cycle {cycle:3d}  trim {code:2d} ({code:06b})  comp {int(comp)}  short {int(short)}")
+    done, rising = measure.crossings(time, traces["v(adone)"], high)
+    done = done[rising > 0]
+    if len(done) == 0:
+        raise measure.MeasureError("cal_done never rises")
+
+    data_start = values["t_data"] + values["data_settle"]
+    opening, phase = measure.eye_opening_ui(time, output, UNIT, data_start, time[-1])
+    count = int((time[-1] - data_start) / UNIT) - 2
+    received = measure.sample_bits(time, output, UNIT, data_start, count, phase)
+    # the output lags the source by a few unit intervals
+    base = int(np.floor(data_start / UNIT)) % PERIOD + PERIOD
+    sent = prbs7(base + count + 1)
+    errors, latency = measure.bit_errors(received, sent, range(base - 16, base + 1))
+
+    show("offset_pre_mv", abs(pre) * 1e3)
+    show("offset_pre_signed_mv", pre * 1e3)
+    show("offset_mv", abs(post) * 1e3)
+    show("offset_signed_mv", post * 1e3)
+    show("trim", code_trace[-1])
+    show("cal_cycles", (done[0] - values["t_rst"]) / values["t_clk"])
+    show("eye_ui", opening)
+    show("bits_compared", count)
+    show("delay_ui", base - latency)
+    show("bit_errors", errors)
+
+
+BENCHES = {"ac": ac, "stability": stability, "eye": eye, "noise": noise, "top": top}
+
+
+def main():
+    if len(sys.argv) not in (2, 3) or sys.argv[1] not in BENCHES:
+        raise SystemExit(__doc__)
+    folder = Path(sys.argv[2] if len(sys.argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        raise SystemExit(f"post: no run folder {str(folder)!r}")
+    try:
+        BENCHES[sys.argv[1]](folder)
+    except (raw.RawError, measure.MeasureError) as error:
+        raise SystemExit(f"post {sys.argv[1]}: error: {error}")
+
+
+if __name__ == "__main__":
+    main()
