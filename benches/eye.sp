@@ -5,12 +5,14 @@
 .include tied.inc
 .include prbs7.inc
 
-bsp    sp  0  v = 0.01*v(prbs)
-bsn    sn  0  v = -0.01*v(prbs)
+* data starts after the operating point, so the coupling holds the mean level
+vden   den 0  pwl(0 0 10p 1)
+bsp    sp  0  v = 0.01*v(prbs)*v(den)
+bsn    sn  0  v = -0.01*v(prbs)*v(den)
 
 .control
 save v(outp) v(outn)
-tran 2p 230n
+tran 5p 230n
 write eye.raw v(outp) v(outn)
 .endc
 

@@ -19,7 +19,7 @@ bsn    sn  0  v = -0.5*(v(ramp) + data_amp*v(den)*v(prbs))
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(clk) v(adone) v(alimit) v(short) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(comp) i(vdd)
-tran 100p $&t_stop
+tran 400p $&t_stop
 meas tran idd_avg avg i(vdd) from=$&t_quiet to=$&t_stop
 let idd_ma = -idd_avg*1000
 print idd_ma

@@ -27,7 +27,8 @@ xpdio1  pmir  pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.
 xpdio2  pmir  pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpnb1   nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpnb2   nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpnbd   nbd   pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpnbd1  nbd   pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpnbd2  nbd   pmir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ----------------------------------------------------------------------------
 * Tail and DAC diodes
@@ -35,7 +36,7 @@ xpnbd   nbd   pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.
 * one tail unit, 20 uA, 4 uA/um, gm/ID 13.6 at tt
 xnb     nb    nb   vss vss sky130_fd_pr__nfet_01v8 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58
 
-* four DAC units, 2.5 uA each
+* four DAC units, 3.75 uA each, so the step follows stage 1's gm
 xnbd1   nbd   nbd  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4   ad=0.145 as=0.145 pd=1.58  ps=1.58
 xnbd2   nbd   nbd  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4   ad=0.145 as=0.145 pd=1.58  ps=1.58
 xnbd3   nbd   nbd  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4   ad=0.145 as=0.145 pd=1.58  ps=1.58

@@ -17,7 +17,7 @@ xm1   vdd   gate  out   vss   sky130_fd_pr__nfet_01v8_lvt w={5*nf} l={l} nf={nf}
 +     as={1.45*floor((nf+1)/2)} ps={10.58*floor((nf+1)/2)}
 
 * feedback resistor
-xrf   vdd   gate  vss   sky130_fd_pr__res_high_po w={rw} l={rl} m={rm}
+xrf   vdd   gate  vss   sky130_fd_pr__res_high_po w={rw} l={rl} m={rm} mult={rm}
 
 * peaking shunts
 xp0   gate  peak0 vdd   vdd   sky130_fd_pr__pfet_01v8 w={sw} l=0.15 nf=1
@@ -29,9 +29,8 @@ xp1   gate  peak1 vdd   vdd   sky130_fd_pr__pfet_01v8 w={2*sw} l=0.15 nf=2
 * ----------------------------------------------------------------------------
 * CML stage
 * ----------------------------------------------------------------------------
-* Each side's bleed is split over twelve instances, so that mismatch is drawn
-* twelve times. Units inside one instance share a draw, which makes the bleed
-* offset somewhat pessimistic.
+* Multiplied kit devices also get mult, because the kit scales the mismatch
+* draw by 1/sqrt(mult) and ngspice's m alone leaves it at one unit's sigma.
 
 .subckt ocola_stage inp inn outp outn nb pb peak0 peak1 vdd vss
 + pnf=14 pl=0.25 tail=64 bleed=46 lnf=6 ll=0.5 rw=0.69 rl=0.95 rm=1 sw=0.5
@@ -45,7 +44,7 @@ xm2   outp  inn   tail  vss   sky130_fd_pr__nfet_01v8_lvt w={5*pnf} l={pl} nf={p
 +     as={1.45*floor((pnf+2)/2)} ps={10.58*floor((pnf+2)/2)}
 
 * tail mirror
-xt    tail  nb    vss   vss   sky130_fd_pr__nfet_01v8 w=5 l=0.5 m={tail}
+xt    tail  nb    vss   vss   sky130_fd_pr__nfet_01v8 w=5 l=0.5 m={tail} mult={tail}
 +     ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * loads
@@ -53,30 +52,10 @@ xlp   outp  peak0 peak1 vdd vss ocola_load nf={lnf} l={ll} rw={rw} rl={rl} rm={r
 xln   outn  peak0 peak1 vdd vss ocola_load nf={lnf} l={ll} rw={rw} rl={rl} rm={rm} sw={sw}
 
 * bleeds
-xbp1  outp  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+0)/12)}  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbp2  outp  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+1)/12)}  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbp3  outp  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+2)/12)}  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbp4  outp  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+3)/12)}  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbp5  outp  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+4)/12)}  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbp6  outp  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+5)/12)}  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbp7  outp  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+6)/12)}  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbp8  outp  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+7)/12)}  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbp9  outp  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+8)/12)}  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbp10 outp  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+9)/12)}  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbp11 outp  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+10)/12)} ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbp12 outp  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+11)/12)} ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbn1  outn  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+0)/12)}  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbn2  outn  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+1)/12)}  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbn3  outn  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+2)/12)}  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbn4  outn  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+3)/12)}  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbn5  outn  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+4)/12)}  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbn6  outn  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+5)/12)}  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbn7  outn  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+6)/12)}  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbn8  outn  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+7)/12)}  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbn9  outn  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+8)/12)}  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbn10 outn  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+9)/12)}  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbn11 outn  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+10)/12)} ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbn12 outn  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+11)/12)} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp   outp  pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={bleed} mult={bleed}
++     ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn   outn  pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={bleed} mult={bleed}
++     ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ocola_stage
 
 * ----------------------------------------------------------------------------
@@ -90,35 +69,35 @@ xbn12 outn  pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m={floor((bleed+11)/12)
 
 * stage 1
 xs1   gp    gn    injp  injn  nb pb peak0 peak1 vdd vss ocola_stage
-* pair gm/ID 13.4, gm 10.8 mS at tt, 9.1 mS at ss_hot
-+     pnf=16  pl=0.25
-* 1.61 mA at tt
-+     tail=86
-* 0.36 mA a side, the load keeps 0.54 mA of 0.88 mA with the DAC's 79 uA
-+     bleed=36
+* pair gm/ID 13.4, gm 16 mS at tt, 14 mS at ss_hot, for noise
++     pnf=24  pl=0.25
+* 2.4 mA at tt
++     tail=129
+* 0.51 mA a side at 9 uA a unit, the load keeps 0.81 mA of 1.32 mA with the DAC's 118 uA
++     bleed=57
 * 4.5 uA/um, Vgs 0.80 V at ss_cold
-+     lnf=24  ll=0.5
-* 67 ohm below 1/gm of the load keeps m at 2.1 at ss_cold, pole near 4 GHz
-+     rw=2.85 rl=0.5 rm=3  sw=4
++     lnf=36  ll=0.5
+* 50 ohm below 1/gm of the load keeps m above 2 at ss_cold
++     rw=2.85 rl=0.5 rm=4  sw=6
 
 * stage 2
 xs2   injp  injn  mid2p mid2n nb pb peak0 peak1 vdd vss ocola_stage
-* pair gm/ID 14.3, gm 8.5 mS at tt
-+     pnf=14  pl=0.25
-* 1.20 mA at tt
-+     tail=64
-* 0.44 mA a side, the load keeps 0.15 mA
-+     bleed=46
-* 5.2 uA/um, gm 2.1 mS
-+     lnf=6   ll=0.5
-* 0.97 kohm gives m of 2.1 at code 3 at ss_cold and ss_hot
-+     rw=0.69 rl=0.95 rm=1 sw=0.5
+* pair gm/ID 14.3, gm 12.7 mS at tt, wide because stage 1 gains only 1.2
++     pnf=21  pl=0.25
+* 1.80 mA at tt
++     tail=96
+* 0.67 mA a side at 9 uA a unit, the load keeps 0.23 mA
++     bleed=75
+* 5.2 uA/um, gm 3.2 mS
++     lnf=9   ll=0.5
+* two 1.29 kohm legs, 0.65 kohm keeps Rf Cgs of stage 3's load
++     rw=0.69 rl=1.63 rm=2 sw=0.75
 
 * stage 3
 xs3   mid2p mid2n mid3p mid3n nb pb peak0 peak1 vdd vss ocola_stage
 +     pnf=14  pl=0.25
 +     tail=64
-+     bleed=46
++     bleed=50
 +     lnf=6   ll=0.5
 +     rw=0.69 rl=0.95 rm=1 sw=0.5
 
@@ -128,8 +107,8 @@ xs4   mid3p mid3n outp  outn  nb pb peak0 peak1 vdd vss ocola_stage
 +     pnf=20  pl=0.18
 * 1.98 mA at tt
 +     tail=106
-* 0.73 mA a side, the load keeps 0.27 mA
-+     bleed=75
+* 0.72 mA a side at 9 uA a unit, the load keeps 0.27 mA
++     bleed=80
 * 5.3 uA/um, gm 3.5 mS
 +     lnf=10  ll=0.5
 * 0.23 kohm gives m of 2.2 at code 3 at ss_cold

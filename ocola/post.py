@@ -43,8 +43,8 @@ def differential(traces, positive, negative):
 # ----------------------------------------------------------------------------
 
 def ac(folder):
-    frequency, traces = raw.read(folder / "ac.raw", ["v(h)"])
-    response = traces["v(h)"]
+    frequency, traces = raw.read(folder / "ac.raw", ["h"])
+    response = traces["h"]
     show("gain_db", measure.gain_db(frequency, response))
     show("bw_ghz", measure.bandwidth_hz(frequency, response) / 1e9)
     show("peaking_db", measure.peaking_db(frequency, response))
@@ -66,9 +66,9 @@ def eye(folder):
 
 def noise(folder):
     frequency, traces = raw.read(folder / "noise.raw", ["inoise_spectrum", "onoise_spectrum"])
-    pins_frequency, gain = raw.read(folder / "noise_gain.raw", ["v(h)"])
+    pins_frequency, gain = raw.read(folder / "noise_gain.raw", ["h"])
     source = measure.integrated_noise(frequency, traces["inoise_spectrum"], 1e6, 1e9)
-    pins = np.abs(traces["onoise_spectrum"]) / np.interp(frequency, pins_frequency, np.abs(gain["v(h)"]))
+    pins = np.abs(traces["onoise_spectrum"]) / np.interp(frequency, pins_frequency, np.abs(gain["h"]))
     show("vn_uvrms", source * 1e6)
     show("vn_pins_uvrms", measure.integrated_noise(frequency, pins, 1e6, 1e9) * 1e6)
     at_10mhz = np.interp(1e7, frequency, pins)

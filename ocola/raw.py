@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -27,7 +28,13 @@ def read(path, names):
     except Exception as error:
         raise RawError(f"{path}: unreadable raw file ({type(error).__name__}: {error})") from None
 
-    known = {name.lower(): name for name in raw.get_trace_names()}
+    # a vector made by let is written as h or v(h), depending on ngspice's settings
+    known = {}
+    for name in raw.get_trace_names():
+        known[name.lower()] = name
+        bare = re.fullmatch(r"v\((\w+)\)", name.lower())
+        if bare:
+            known.setdefault(bare[1], name)
     missing = [name for name in names if name.lower() not in known]
     if missing:
         raise RawError(f"{path}: no trace {', '.join(missing)} (has {', '.join(known.values())})")

@@ -9,9 +9,9 @@ from ocola import measure, raw
 
 
 def test_ac_pole_from_ngspice(rc_raw):
-    frequency, traces = raw.read(rc_raw / "rc_ac.raw", ["v(h)"])
-    assert measure.gain_db(frequency, traces["v(h)"]) == pytest.approx(0.0, abs=0.01)
-    assert measure.bandwidth_hz(frequency, traces["v(h)"]) == pytest.approx(1e6, rel=0.01)
+    frequency, traces = raw.read(rc_raw / "rc_ac.raw", ["h"])
+    assert measure.gain_db(frequency, traces["h"]) == pytest.approx(0.0, abs=0.01)
+    assert measure.bandwidth_hz(frequency, traces["h"]) == pytest.approx(1e6, rel=0.01)
 
 
 def test_transient_traces(rc_raw):
