@@ -2,9 +2,7 @@
 * logic.inc   Calibration logic in Icarus, joined by bridges
 * ============================================================================
 
-* 25 MHz clock, first rising edge resets the logic
-vclk   clk  0  pulse(0 {vdd} 10n 100p 100p {t_clk/2-100p} {t_clk})
-vrst   rst_n 0 pwl(0 0 {t_rst} 0 {t_rst+100p} {vdd})
+* The deck drives clk and rst_n.
 
 abin   [clk rst_n comp] [dclk drst dcomp] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)

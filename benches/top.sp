@@ -6,6 +6,10 @@
 .include logic.inc
 .include prbs7.inc
 
+* 25 MHz clock, first rising edge resets the logic
+vclk   clk  0  pulse(0 {vdd} 10n 100p 100p {t_clk/2-100p} {t_clk})
+vrst   rst_n 0 pwl(0 0 {t_rst} 0 {t_rst+100p} {vdd})
+
 * ramp and data enable
 vramp  ramp 0 pwl(0 0 {t_pre} 0 {t_pre_up} {-ramp_pre} {t_pre_down} {ramp_pre} {t_pre_end} {-ramp_pre} {t_rst} 0
 +                 {t_post} 0 {t_post_up} {-ramp_post} {t_post_down} {ramp_post} {t_post_end} {-ramp_post} {t_data} 0)

@@ -47,7 +47,7 @@ xnbd4   nbd   nbd  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4   ad=0.145 as=0.145
 * ----------------------------------------------------------------------------
 * These sizes copy stage 1's input device and load, and must follow them.
 * The input replica runs at stage 1's current density (2.0 um at L 0.25 for
-* 20 uA, 10 uA/um). The load replica carries 50 uA at the stage 1 load's
+* 20 uA, 10 uA/um). The load replica carries 200 uA at the stage 1 load's
 * 4.5 uA/um, so vcm sits at that load's Vgs below vdd.
 
 * half stage for pb: bleed diode over the input replica over one tail unit
@@ -56,22 +56,24 @@ xbleed2 pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29 
 xinput  pb    vcm   tail  vss sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.25 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xtail   tail  nb    vss   vss sky130_fd_pr__nfet_01v8     w=5    l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58
 
-* load replica for vcm, 50 uA
-xload   vdd   gate  vcm   vss sky130_fd_pr__nfet_01v8_lvt w=11.1 l=0.5  ad=3.22  as=3.22  pd=22.78 ps=22.78
+* load replica for vcm, 200 uA, four fingers of 11.1 um
+* The replica also charges the off-chip coupling capacitors at power-up, and
+* its 1/gm into 200 nF sets how long rst_n must stay low.
+xload   vdd   gate  vcm   vss sky130_fd_pr__nfet_01v8_lvt w=44.4 l=0.5 nf=4
++       ad=6.44 as=9.66 pd=46.18 ps=69.27
 
 * gate fed through poly as in the load, it carries no current at DC
 xrf     vdd   gate  vss       sky130_fd_pr__res_high_po   w=0.69 l=16
 
-* 2.5 tail units, 50 uA
-xsinkv1 vcm   nb    vss   vss sky130_fd_pr__nfet_01v8     w=5    l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58
-xsinkv2 vcm   nb    vss   vss sky130_fd_pr__nfet_01v8     w=5    l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58
-xsinkv3 vcm   nb    vss   vss sky130_fd_pr__nfet_01v8     w=2.5  l=0.5  ad=0.725 as=0.725 pd=5.58  ps=5.58
+* ten tail units, 200 uA
+xsinkv  vcm   nb    vss   vss sky130_fd_pr__nfet_01v8     w=5    l=0.5  m=10 mult=10
++       ad=1.45  as=1.45  pd=10.58 ps=10.58
 
 * ----------------------------------------------------------------------------
 * vcm decoupling
 * ----------------------------------------------------------------------------
-* 3.6 pF. vcm sinks no more than the 50 uA above, so a positive common-mode
-* step at the pins recovers slowly (about 3 ms for 0.5 V through 100 nF).
+* 3.6 pF. vcm sinks no more than the replica's 200 uA, so a positive
+* common-mode step at the pins recovers slowly.
 xcvcm1  vcm   vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvcm2  vcm   vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

@@ -5,7 +5,7 @@
 * ----------------------------------------------------------------------------
 * Unit current source
 * ----------------------------------------------------------------------------
-* Same device as the four in the nbd diode of ocola_bias, so 2.5 uA each.
+* Same device as the four in the nbd diode of ocola_bias, so 3.75 uA each.
 * L = 4 um keeps it at about 12 Mohm, so no cascode is needed above 0.5 V.
 * The units of a bit are drawn in a row that shares source and drain
 * diffusion, so each unit carries half a contact region on either side.

@@ -21,12 +21,39 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 127
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+NUMBER = r"(\d+(?:\.\d*)?(?:e[-+]?\d+)?)([fpnumk]?)"
+
+
 def plan(path=ROOT / "benches/top_plan.inc"):
-    """The .param values of a bench's timing plan, in seconds."""
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    """The .param values of a bench's timing plan, in seconds.
+
+    A value is a number with an optional scale letter, or an expression in
+    braces of numbers, earlier names and + - * / ( ).
+    """
     values = {}
-    for name, number, suffix in re.findall(r"(?m)^\.param\s+(\w+)\s*=\s*([-+\d.e]+)([fpnum]?)s?\s*$", path.read_text()):
-        values[name] = float(number) * scale.get(suffix, 1.0)
+    for line in Path(path).read_text().split("\n"):
+        if not line.startswith(".param"):
+            continue
+        match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise ValueError(f"{path}: unreadable plan line {line!r}")
+        name, text = match[1], match[2]
+        if text.startswith("{") and text.endswith("}"):
+            text = text[1:-1]
+
+        def number(found):
+            return repr(float(found[1]) * SCALE.get(found[2], 1.0))
+
+        def known(found):
+            if found[0] not in values:
+                raise ValueError(f"{path}: {name} uses {found[0]}, which is not defined above it")
+            return repr(values[found[0]])
+
+        expression = re.sub(r"\b[A-Za-z_]\w*\b", known, re.sub(rf"(?<![\w.]){NUMBER}(?![\w.])", number, text))
+        if not re.fullmatch(r"[-+*/(). \de]*", expression):
+            raise ValueError(f"{path}: unreadable value {match[2]!r} of {name}")
+        values[name] = float(eval(expression, {"__builtins__": {}}))
     return values
 
 
@@ -139,7 +166,30 @@ def top(folder):
     show("bit_errors", errors)
 
 
-BENCHES = {"ac": ac, "stability": stability, "eye": eye, "noise": noise, "top": top}
+def powerup(folder):
+    names = ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(adone)", "v(xdut.vcm)",
+             *(f"v(d{bit})" for bit in range(5, -1, -1))]
+    time, traces = raw.read(folder / "powerup.raw", names)
+    values = plan(ROOT / "benches/powerup_plan.inc")
+    output = differential(traces, "v(outp)", "v(outn)")
+    pins = differential(traces, "v(inp)", "v(inn)")
+    high = np.max(traces["v(adone)"]) / 2
+    if high <= 0.3:
+        raise measure.MeasureError("cal_done never rises")
+
+    offset = offset_from_ramps(time, output, pins, [(values["t_post_up"], values["t_post_down"]),
+                                                     (values["t_post_down"], values["t_post_end"])])
+    done, rising = measure.crossings(time, traces["v(adone)"], high)
+    vcm = traces["v(xdut.vcm)"]
+    code = sum(int(traces[f"v(d{bit})"][-1] > high) << bit for bit in range(6))
+    show("vcm_error_at_release_mv", (np.interp(values["t_rst"], time, vcm) - vcm[-1]) * 1e3)
+    show("trim", code)
+    show("cal_cycles", (done[rising > 0][0] - values["t_rst"]) / values["t_clk"])
+    show("offset_mv", abs(offset) * 1e3)
+    show("offset_signed_mv", offset * 1e3)
+
+
+BENCHES = {"ac": ac, "stability": stability, "eye": eye, "noise": noise, "top": top, "powerup": powerup}
 
 
 def main():

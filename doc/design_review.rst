@@ -1,0 +1,139 @@
+.. ============================================================================
+.. design_review.rst   Review findings on the OCOLA plan
+.. ============================================================================
+
+=====================
+OCOLA design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed before design work, by hand calculation from the kit's
+model and mismatch parameters. Each finding below was fixed in the plan, and
+no limit was eased. The last two columns name the run that covers the finding
+and whether that run holds at tt today. Figures are from the schematic with
+estimated wire loads, by ``signoff sim`` at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 22 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Holds at tt
+   * - R1
+     - Four stages budgeted as gm_in/(gm_L + gmb_L) lose 2 to 4 dB to gds
+       of the pair, load and bleed, so the gain falls under 30 dB.
+     - high
+     - Stages sized from the gm/ID tables with gds counted, pairs at
+       L = 0.25 um where DIBL binds.
+     - ac bench, gain row, every corner.
+     - yes (see section 2)
+   * - R2
+     - A sign-only search truncates and leaves up to a full step, which with
+       the comparator's offset breaks 1.0 mV at ss_hot.
+     - high
+     - Half-step cell on during the search, comparator sigma target 3 mV.
+       The cell itself was corrected again, see case C1.
+     - top bench, offset row, 8 samples a corner. comparator bench, 30
+       samples.
+     - yes
+   * - R3
+     - The DAC range shrinks at ff_cold, where gm_in1 is largest, while the
+       chain's pre-trim sigma is 2 to 3 mV.
+     - high
+     - One stage 1 operating point, I_lsb tied to stage 1's gm, a range of
+       4 sigma, cal_limit flags a search that ends at 0 or 63.
+     - top bench, offset_pre row at ff_cold. The model's yield row is not
+       built yet.
+     - partly (see section 2)
+   * - R4
+     - Four stacked stages with m near 1 peak by 2.9 to 3.3 dB at the
+       high-Rf corners.
+     - high
+     - m of at least 2.0 a stage at code 3 at ss_cold and ss_hot.
+     - ac bench, peaking row, every code and corner. stability bench, every
+       code and corner.
+     - yes
+   * - R5
+     - With a light stage 1 load the DAC's current moves the operating point
+       and the gain.
+     - medium
+     - Stage 1 load carries at least half of its side's current, and every
+       bench uses the whole ocola cell with trim 32.
+     - ac, eye and stability benches on the ocola cell.
+     - yes
+   * - R6
+     - A shorting gate across live pins leaves 0.8 mV of data in the
+       calibration, and a transmission gate barely conducts at ss_cold.
+     - medium
+     - Series switches open during calibration, shorting switches tie the
+       stage 1 gates to vcm, the termination stays on the pins.
+     - top bench, PRBS7 at the source throughout calibration, every corner.
+     - yes
+   * - R7
+     - A 1.0 mV residual offset costs 0.11 UI of duty-cycle distortion, which
+       the eye bench without mismatch cannot see.
+     - medium
+     - DDJ budget of 0.10 UI, eye held on the trimmed mismatch samples by the
+       row eye_trimmed.
+     - eye bench, every corner. top bench eye_ui, 8 samples a corner.
+     - yes
+   * - R8
+     - ngspice refers noise to the source behind 50 ohm, where the pins'
+       budget doubles.
+     - medium
+     - Noise budgeted at the source, amplifier under 4.5 nV/rtHz at the pins.
+     - noise bench, every corner, with the pins-referred figure beside it.
+     - yes
+   * - R9
+     - The planted faults of the first plan would pass every row.
+     - medium
+     - Bit 5 drawn with 48 units, and Rf doubled in every load.
+     - signoff faults check. The Rf fault is planted. The DAC fault waits
+       for the model.
+     - partly
+   * - R10
+     - CI time rests on the top bench holding 120 s at tt.
+     - low
+     - Budget counts the faults, bench CPU times are listed.
+     - design notes, section 3, and CI's wall time.
+     - yes
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan raised the cases below. Each was run on the
+shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The plan's half-unit cell adds +I/2 in the direction of a rising code,
+       so the search keeps a code up to 2.5 units off, 0.69 mV at ss_hot.
+     - high
+     - The half-step cell is one full unit. It is steered to outn while
+       half_step is high and split equally otherwise, which moves the
+       threshold by half a step against the rising code.
+     - dac bench, row dac_half_step (a shift of -0.4 to -0.6 code steps at
+       every corner). The logic bench, not built yet, must also show the
+       residual centred on zero.
+   * - C2
+     - With discharged coupling capacitors at power-up, vcm collapses and a
+       calibration started 10 us after the supply trims the wrong offset.
+     - high
+     - The coupling capacitance and the minimum rst_n low time are
+       specified in the README. The powerup bench starts from discharged
+       capacitors and calibrates after that time.
+     - powerup bench, row offset_powerup, every corner.
