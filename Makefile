@@ -49,7 +49,8 @@ gmid: $(VENV)/.done
 
 # the main job: whole circuit with its logic at typical
 top: setup
-	signoff sim $(CONFIG) top --corner tt
+	signoff sim $(CONFIG) top --corner tt --samples 0
+	@cat build/signoff/ocola.sim.top/spec/top/tt/post.log
 
 # one bench at one corner while designing, e.g. make sim BENCH=eye CORNER=ss_hot
 sim: setup

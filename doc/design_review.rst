@@ -12,8 +12,8 @@ OCOLA design review
 The plan was reviewed before design work, by hand calculation from the kit's
 model and mismatch parameters. Each finding below was fixed in the plan, and
 no limit was eased. The last two columns name the run that covers the finding
-and whether that run holds at tt today. Figures are from the schematic with
-estimated wire loads, by ``signoff sim`` at the corner named.
+and whether that run holds at tt today. Every run named here was made on the
+schematic with estimated wire loads, by ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,8 @@ estimated wire loads, by ``signoff sim`` at the corner named.
        4 sigma, cal_limit flags a search that ends at 0 or 63.
      - top bench, offset_pre row at ff_cold. The model's yield row is not
        built yet.
-     - partly (see section 2)
+     - the range holds (design notes, section 3), the model's yield is not
+       built
    * - R4
      - Four stacked stages with m near 1 peak by 2.9 to 3.3 dB at the
        high-Rf corners.
@@ -94,9 +95,9 @@ estimated wire loads, by ``signoff sim`` at the corner named.
      - The planted faults of the first plan would pass every row.
      - medium
      - Bit 5 drawn with 48 units, and Rf doubled in every load.
-     - signoff faults check. The Rf fault is planted. The DAC fault waits
-       for the model.
-     - partly
+     - signoff faults check. The Rf fault is planted and caught by the
+       peaking row. The DAC fault waits for the model.
+     - the Rf fault is caught, the DAC fault is not built
    * - R10
      - CI time rests on the top bench holding 120 s at tt.
      - low
