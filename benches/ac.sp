@@ -1,4 +1,7 @@
-* ac.sp   OCOLA gain, bandwidth and peaking from the pins
+OCOLA small-signal testbench
+* ============================================================================
+* ac.sp   Gain, bandwidth and peaking from the pins
+* ============================================================================
 
 .include ../cells/ocola.spice
 .include fixture.inc

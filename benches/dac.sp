@@ -1,4 +1,7 @@
-* dac.sp   OCOLA trim DAC: half step and mid-scale step
+OCOLA trim DAC testbench
+* ============================================================================
+* dac.sp   Half step and mid-scale step of the DAC
+* ============================================================================
 
 .include ../cells/ocola_bias.spice
 .include ../cells/ocola_dac.spice

@@ -1,4 +1,7 @@
-* eye.sp   OCOLA eye, 20 mVpp PRBS7 through 50 ohm per side
+OCOLA eye testbench
+* ============================================================================
+* eye.sp   Eye for 20 mVpp PRBS7 through 50 ohm a side
+* ============================================================================
 
 .include ../cells/ocola.spice
 .include fixture.inc

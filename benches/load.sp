@@ -1,4 +1,4 @@
-ocola load impedance bench
+OCOLA load impedance testbench
 * ============================================================================
 * load.sp   Active-inductor load impedance, fitted L and Q
 * ============================================================================

@@ -1,4 +1,7 @@
-* noise.sp   OCOLA input noise, clock stopped, referred to the source
+OCOLA noise testbench
+* ============================================================================
+* noise.sp   Input noise with the clock stopped
+* ============================================================================
 
 .include ../cells/ocola.spice
 .include fixture.inc

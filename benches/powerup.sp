@@ -1,4 +1,7 @@
-* powerup.sp   OCOLA calibrating after power-up, coupling discharged
+OCOLA power-up testbench
+* ============================================================================
+* powerup.sp   Calibration after power-up, coupling empty
+* ============================================================================
 
 .include ../cells/ocola.spice
 .include fixture.inc

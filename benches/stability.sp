@@ -1,4 +1,7 @@
-* stability.sp   OCOLA response to a 1 mV step at the pins
+OCOLA step-response testbench
+* ============================================================================
+* stability.sp   Response to a 1 mV step at the pins
+* ============================================================================
 
 .include ../cells/ocola.spice
 .include fixture.inc

@@ -1,4 +1,7 @@
-* top.sp   OCOLA with its logic: ramps, calibration, data
+OCOLA whole-circuit testbench
+* ============================================================================
+* top.sp   Ramps, calibration with data, PRBS7 data
+* ============================================================================
 
 .include ../cells/ocola.spice
 .include fixture.inc
