@@ -108,13 +108,21 @@ def offset_from_ramps(time, output, pins, windows):
     Up and down ramps are averaged, so the chain's delay cancels.
     """
     found = []
+    times, _ = measure.crossings(time, output)
     for start, stop in windows:
-        times, _ = measure.crossings(time, output)
         inside = times[(times > start) & (times < stop)]
         if len(inside) == 0:
             raise measure.MeasureError(f"the output never crosses zero in the ramp {start:.4g} s to {stop:.4g} s")
         found.append(np.interp(inside[0], time, pins))
     return float(np.mean(found))
+
+
+def first_rise(time, signal, high, what):
+    times, direction = measure.crossings(time, signal, high)
+    times = times[direction > 0]
+    if len(times) == 0:
+        raise measure.MeasureError(f"{what} never rises")
+    return float(times[0])
 
 
 def top(folder):
@@ -134,16 +142,13 @@ def top(folder):
     # calibration trace, sampled at every rising clock edge
     edges, direction = measure.crossings(time, traces["v(clk)"], high)
     edges = edges[(direction > 0) & (edges > values["t_rst"]) & (edges < values["t_post"])]
-    code_trace = sum((np.interp(edges, time, traces[f"v(d{bit})"]) > high).astype(int) << bit for bit in range(6))
+    code_trace = sum((np.interp(edges + 1e-9, time, traces[f"v(d{bit})"]) > high).astype(int) << bit for bit in range(6))
     comp_trace = np.interp(edges - 1e-9, time, traces["v(comp)"]) > high
     short_trace = np.interp(edges + 1e-9, time, traces["v(short)"]) > high
     print("calibration trace: cycle, trim after the edge, comparator before it, short")
     for cycle, (code, comp, short) in enumerate(zip(code_trace, comp_trace, short_trace)):
         print(f"  cycle {cycle:3d}  trim {code:2d} ({code:06b})  comp {int(comp)}  short {int(short)}")
-    done, rising = measure.crossings(time, traces["v(adone)"], high)
-    done = done[rising > 0]
-    if len(done) == 0:
-        raise measure.MeasureError("cal_done never rises")
+    done = first_rise(time, traces["v(adone)"], high, "cal_done")
 
     data_start = values["t_data"] + values["data_settle"]
     opening, phase = measure.eye_opening_ui(time, output, UNIT, data_start, time[-1])
@@ -159,7 +164,7 @@ def top(folder):
     show("offset_mv", abs(post) * 1e3)
     show("offset_signed_mv", post * 1e3)
     show("trim", code_trace[-1])
-    show("cal_cycles", (done[0] - values["t_rst"]) / values["t_clk"])
+    show("cal_cycles", (done - values["t_rst"]) / values["t_clk"])
     show("eye_ui", opening)
     show("bits_compared", count)
     show("delay_ui", base - latency)
@@ -167,24 +172,22 @@ def top(folder):
 
 
 def powerup(folder):
-    names = ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(adone)", "v(xdut.vcm)",
+    names = ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(clk)", "v(adone)", "v(xdut.vcm)",
              *(f"v(d{bit})" for bit in range(5, -1, -1))]
     time, traces = raw.read(folder / "powerup.raw", names)
     values = plan(ROOT / "benches/powerup_plan.inc")
     output = differential(traces, "v(outp)", "v(outn)")
     pins = differential(traces, "v(inp)", "v(inn)")
-    high = np.max(traces["v(adone)"]) / 2
-    if high <= 0.3:
-        raise measure.MeasureError("cal_done never rises")
+    high = np.max(traces["v(clk)"]) / 2
 
     offset = offset_from_ramps(time, output, pins, [(values["t_post_up"], values["t_post_down"]),
                                                      (values["t_post_down"], values["t_post_end"])])
-    done, rising = measure.crossings(time, traces["v(adone)"], high)
+    done = first_rise(time, traces["v(adone)"], high, "cal_done")
     vcm = traces["v(xdut.vcm)"]
     code = sum(int(traces[f"v(d{bit})"][-1] > high) << bit for bit in range(6))
     show("vcm_error_at_release_mv", (np.interp(values["t_rst"], time, vcm) - vcm[-1]) * 1e3)
     show("trim", code)
-    show("cal_cycles", (done[rising > 0][0] - values["t_rst"]) / values["t_clk"])
+    show("cal_cycles", (done - values["t_rst"]) / values["t_clk"])
     show("offset_mv", abs(offset) * 1e3)
     show("offset_signed_mv", offset * 1e3)
 
