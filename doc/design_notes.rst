@@ -238,7 +238,7 @@ Benches with a code give one code. The comparator gives one mismatch sample.
      - 32
    * - comparator
      - 5.4
-     - 30
+     - 120
 
 The spec check of one whole ``signoff run`` took 708 s of wall time on 8
 cores, and the Rf fault took 6 s more.

@@ -38,7 +38,7 @@ and ff_cold of one whole `signoff run signoff/ocola.toml`. Every figure is
 from the schematic with junction areas and estimated wire loads. No layout is
 drawn yet, so no figure is extracted, and the specification holds its rows on
 the extracted chain. Rows with mismatch ran 8 fixed seeds at each corner (the
-comparator 30 seeds at tt).
+comparator 30 seeds at each corner).
 
 | Row | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ comparator 30 seeds at tt).
 | Eye, 20 mVpp PRBS7, trim 32 | 0.75 UI | 0.89 UI | ss_hot | eye |
 | Eye of the calibrated circuit, own row | 0.75 UI | 0.88 UI | ss_hot, 8 samples | top |
 | Noise, 1 MHz to 1 GHz, at the source | 300 uVrms | 278 uVrms | ss_hot | noise |
-| Comparator offset sigma | 5 mV | 2.87 mV | tt, 30 samples | comparator |
+| Comparator offset sigma | 5 mV | 2.89 mV | ss_hot, 30 samples a corner | comparator |
 | Offset after power-up with empty coupling, own row | 1.0 mV | 0.27 mV | ss_hot | powerup |
 | Half-step shift, own row | -0.4 to -0.6 codes | -0.44 codes | ss_cold, 8 samples | dac |
 
