@@ -240,5 +240,8 @@ Benches with a code give one code. The comparator gives one mismatch sample.
      - 5.4
      - 120
 
-The spec check of one whole ``signoff run`` took 708 s of wall time on 8
-cores, and the Rf fault took 6 s more.
+CI on a clean clone took 33 minutes of wall time on 8 cores, of which the
+spec check took 1602 s and the Rf fault 5 s. Run eight at a time, a top
+bench run took 274 s of wall time on average, about three times its CPU time
+alone, so the top bench's 36 runs set CI's time. CI aims at 30 minutes, and
+shortening the top bench's ramps and data window is the first place to look.

@@ -102,8 +102,9 @@ schematic with estimated wire loads, by ``signoff run``.
      - CI time rests on the top bench holding 120 s at tt.
      - low
      - Budget counts the faults, bench CPU times are listed.
-     - design notes, section 3, and CI's wall time.
-     - yes
+     - design notes, section 5, and CI's wall time.
+     - the top bench holds (85 s at tt), CI's wall time does not (33
+       minutes against about 20)
 
 2. Cases from the second review
 ===============================
