@@ -37,7 +37,7 @@ the ac bench's deck at tt and ss_cold, schematic.
      - 7.2
 
 Stage 4's tail sits 7 mV under the plan's 150 mV target at ss_cold. It
-still meets every row there, and the margin is left for the layout issue,
+still meets every row there, and the margin is left for the layout work,
 where the stage 4 pair is drawn.
 
 2. Design failures
