@@ -102,6 +102,12 @@ def noise(folder):
     show("vn_pins_10mhz_nv", at_10mhz * 1e9)
 
 
+def ramps(values, prefix):
+    """The up and down ramp windows that a plan names t_PREFIX_up, _down and _end."""
+    up, down, end = (values[f"t_{prefix}_{edge}"] for edge in ("up", "down", "end"))
+    return [(up, down), (down, end)]
+
+
 def offset_from_ramps(time, output, pins, windows):
     """Input at the pins where the output crosses zero, averaged over ramps.
 
@@ -134,10 +140,8 @@ def top(folder):
     pins = differential(traces, "v(inp)", "v(inn)")
     high = np.max(traces["v(clk)"]) / 2
 
-    pre = offset_from_ramps(time, output, pins, [(values["t_pre_up"], values["t_pre_down"]),
-                                                  (values["t_pre_down"], values["t_pre_end"])])
-    post = offset_from_ramps(time, output, pins, [(values["t_post_up"], values["t_post_down"]),
-                                                   (values["t_post_down"], values["t_post_end"])])
+    pre = offset_from_ramps(time, output, pins, ramps(values, "pre"))
+    post = offset_from_ramps(time, output, pins, ramps(values, "post"))
 
     # calibration trace, sampled at every rising clock edge
     edges, direction = measure.crossings(time, traces["v(clk)"], high)
@@ -180,8 +184,7 @@ def powerup(folder):
     pins = differential(traces, "v(inp)", "v(inn)")
     high = np.max(traces["v(clk)"]) / 2
 
-    offset = offset_from_ramps(time, output, pins, [(values["t_post_up"], values["t_post_down"]),
-                                                     (values["t_post_down"], values["t_post_end"])])
+    offset = offset_from_ramps(time, output, pins, ramps(values, "post"))
     done = first_rise(time, traces["v(adone)"], high, "cal_done")
     vcm = traces["v(xdut.vcm)"]
     code = sum(int(traces[f"v(d{bit})"][-1] > high) << bit for bit in range(6))

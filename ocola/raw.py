@@ -37,7 +37,7 @@ def read(path, names):
             known.setdefault(bare[1], name)
     missing = [name for name in names if name.lower() not in known]
     if missing:
-        raise RawError(f"{path}: no trace {', '.join(missing)} (has {', '.join(known.values())})")
+        raise RawError(f"{path}: no trace {', '.join(missing)} (has {', '.join(raw.get_trace_names())})")
 
     # spicelib reads lazily and builds the axis with the first trace it reads
     try:
