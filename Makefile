@@ -57,6 +57,29 @@ sim: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+.PHONY: layout layout-png
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ocola_chain.gds
+
+# Magic exits 0 when its script fails, so the rule asks for a fresh GDS
+build/layout/ocola_chain.gds: $(wildcard layout/*.tcl) cells/ocola_chain.spice
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/ocola_chain.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -E '^ocola_chain|rror' build/layout/magic.log || true
+	test -s $@
+
+layout-png: doc/ocola_chain_layout.png
+
+doc/ocola_chain_layout.png: build/layout/ocola_chain.gds layout/ocola_chain_png.py
+	klayout -zz -r layout/ocola_chain_png.py -rd gds=$< -rd png=$@
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
