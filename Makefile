@@ -12,7 +12,7 @@ CORNER  ?= tt
 # posts of the sign-off runs find the project's Python first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup logic prbs gmid top sim pytest test signoff lock clean
+.PHONY: all setup logic prbs gmid top sim crossings pytest test signoff lock clean
 
 all: setup
 
@@ -56,6 +56,19 @@ top: setup
 sim: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# the crossings of the ranges that the locked corners leave out, run once
+CROSSINGS := ff_hot_lowpoly ff_hot_highpoly ss_cold_lowpoly ss_hot_highpoly ff_cold_lowpoly
+
+crossings: setup layout
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	    signoff sim benches/crossings.toml ac stability noise eye dac top --corner $$corner \
+	        --samples 0 -j 8 --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1; \
+	    signoff sim benches/crossings.toml comparator --corner $$corner --samples 5 -j 5 \
+	        --out build/crossings/$${corner}_comparator >> build/crossings/$$corner.txt 2>&1; \
+	done
+	grep -H "^row\|^[a-z]* [a-z_]*.*: " build/crossings/*.txt
+
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
@@ -86,8 +99,12 @@ doc/ocola_chain_layout.png: build/layout/ocola_chain.gds layout/ocola_chain_png.
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
-	signoff run $(CONFIG)
+# both configurations run, and either verdict can fail the target
+signoff: setup layout
+	status=0; \
+	signoff run signoff/ocola_chain.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 lock:
 	signoff lock

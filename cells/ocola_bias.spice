@@ -27,14 +27,20 @@ xpdio1  pmir  pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.
 xpdio2  pmir  pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpnb1   nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpnb2   nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpnb3   nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpnb4   nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpnb5   nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpnb6   nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpnb7   nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpnb8   nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpnbd1  nbd   pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpnbd2  nbd   pmir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ----------------------------------------------------------------------------
 * Tail and DAC diodes
 * ----------------------------------------------------------------------------
-* one tail unit, 20 uA, 4 uA/um, gm/ID 13.6 at tt
-xnb     nb    nb   vss vss sky130_fd_pr__nfet_01v8 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58
+* one tail unit, 80 uA, 4 uA/um, gm/ID 13.6 at tt, fingers as in the chain
+xnb     nb    nb   vss vss sky130_fd_pr__nfet_01v8 w=20  l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * four DAC units, 3.75 uA each, so the step follows stage 1's gm
 xnbd1   nbd   nbd  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4   ad=0.145 as=0.145 pd=1.58  ps=1.58
@@ -46,33 +52,34 @@ xnbd4   nbd   nbd  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4   ad=0.145 as=0.145
 * Stage 1 replicas
 * ----------------------------------------------------------------------------
 * These sizes copy stage 1's input device and load, and must follow them.
-* The input replica runs at stage 1's current density (2.0 um at L 0.25 for
-* 20 uA, 10 uA/um). The load replica carries 200 uA at the stage 1 load's
-* 4.5 uA/um, so vcm sits at that load's Vgs below vdd.
+* The input replica runs at stage 1's current density (10.6 um at L 0.25 for
+* 80 uA, 7.6 uA/um). The load replica carries 240 uA at the stage 1 load's
+* 4 uA/um in 10 um fingers, so vcm sits at that load's Vgs below vdd.
 
 * half stage for pb: bleed diode over the input replica over one tail unit
-xbleed1 pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xbleed2 pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xinput  pb    vcm   tail  vss sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.25 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xtail   tail  nb    vss   vss sky130_fd_pr__nfet_01v8     w=5    l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58
+* One 4 um bleed finger carries a tail unit's 80 uA, 20 uA/um, which halves
+* the bleeds' drain capacitance in the chain against 10 uA/um.
+xbleed  pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xinput  pb    vcm   tail  vss sky130_fd_pr__nfet_01v8_lvt w=10.6 l=0.25 ad=3.07  as=3.07  pd=21.78 ps=21.78
+xtail   tail  nb    vss   vss sky130_fd_pr__nfet_01v8     w=20   l=0.5  nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* load replica for vcm, 200 uA, four fingers of 11.1 um
+* load replica for vcm, 240 uA, six fingers of 10 um
 * The replica also charges the off-chip coupling capacitors at power-up, and
 * its 1/gm into 200 nF sets how long rst_n must stay low.
-xload   vdd   gate  vcm   vss sky130_fd_pr__nfet_01v8_lvt w=44.4 l=0.5 nf=4
-+       ad=6.44 as=9.66 pd=46.18 ps=69.27
+xload   vdd   gate  vcm   vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6
++       ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * gate fed through poly as in the load, it carries no current at DC
 xrf     vdd   gate  vss       sky130_fd_pr__res_high_po   w=0.69 l=16
 
-* ten tail units, 200 uA
-xsinkv  vcm   nb    vss   vss sky130_fd_pr__nfet_01v8     w=5    l=0.5  m=10 mult=10
-+       ad=1.45  as=1.45  pd=10.58 ps=10.58
+* three tail units, 240 uA
+xsinkv  vcm   nb    vss   vss sky130_fd_pr__nfet_01v8     w=20   l=0.5  nf=2 m=3 mult=3
++       ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * ----------------------------------------------------------------------------
 * vcm decoupling
 * ----------------------------------------------------------------------------
-* 3.6 pF. vcm sinks no more than the replica's 200 uA, so a positive
+* 3.6 pF. vcm sinks no more than the replica's 240 uA, so a positive
 * common-mode step at the pins recovers slowly.
 xcvcm1  vcm   vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvcm2  vcm   vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -49,10 +49,20 @@ proc card_values {card} {
     return $values
 }
 
-# xs1..xs4 of .subckt ocola_chain over the defaults of .subckt ocola_stage
+# xs1..xs4 of .subckt ocola_chain and the loads of ocola_load1..4, over the
+# defaults of .subckt ocola_stage and .subckt ocola_load
+proc load_values {card} {
+    set values {}
+    dict for {key value} [card_values $card] {
+        dict set values [dict get {nf lnf l ll rw rw rl rl rm rm sw sw} $key] $value
+    }
+    return $values
+}
+
 proc read_stages {path} {
     set defaults {}
     set stages {}
+    set loads {}
     set inside ""
     foreach card [spice_cards $path] {
         set words [regexp -all -inline {\S+} [string tolower $card]]
@@ -60,7 +70,9 @@ proc read_stages {path} {
             .subckt {
                 set inside [lindex $words 1]
                 if {$inside eq "ocola_stage"} {
-                    set defaults [card_values $card]
+                    set defaults [dict merge $defaults [card_values $card]]
+                } elseif {$inside eq "ocola_load"} {
+                    set defaults [dict merge $defaults [load_values $card]]
                 }
             }
             .ends {
@@ -69,21 +81,27 @@ proc read_stages {path} {
             default {
                 if {$inside eq "ocola_chain" && [regexp {^xs(\d+)$} [lindex $words 0] -> number]} {
                     lappend stages [list $number [card_values $card]]
+                } elseif {[regexp {^ocola_load(\d+)$} $inside -> number] && [lsearch -exact $words ocola_load] > 0} {
+                    dict set loads $number [load_values $card]
                 }
             }
         }
     }
     foreach key {pnf pl tail bleed lnf ll rw rl rm sw} {
         if {![dict exists $defaults $key]} {
-            error "ocola_chain: .subckt ocola_stage in $path has no default for $key"
+            error "ocola_chain: $path gives no default for $key"
         }
     }
     if {[lsort -integer [lmap stage $stages {lindex $stage 0}]] ne {1 2 3 4}} {
         error "ocola_chain: .subckt ocola_chain in $path needs exactly the stages xs1 to xs4"
     }
+    if {[lsort -integer [dict keys $loads]] ne {1 2 3 4}} {
+        error "ocola_chain: $path needs exactly the loads ocola_load1 to ocola_load4"
+    }
     set result {}
     foreach stage [lsort -integer -index 0 $stages] {
-        lappend result [dict merge $defaults [lindex $stage 1]]
+        set number [lindex $stage 0]
+        lappend result [dict merge $defaults [lindex $stage 1] [dict get $loads $number]]
     }
     return $result
 }
@@ -347,12 +365,16 @@ proc draw_core {cell stage} {
     set pl   [dict get $stage pl]
     set tail [dict get $stage tail]
 
-    # sizes: pair fingers of 10 um at most, tail fingers of 15 um at most. Two
-    # ABBA groups at least keep the inn gate line long enough for its feed.
-    set groups     [expr {max(2, int(ceil(5.0 * $pnf / 40.0 - 1e-9)))}]
-    set tail_units [expr {int(ceil(5.0 * $tail / 30.0 - 1e-9))}]
-    set wp [split_width "pair side" [expr {5.0 * $pnf}] [expr {4 * $groups}]]
-    set wt [split_width "tail" [expr {5.0 * $tail}] [expr {2 * $tail_units}]]
+    # Fingers as in the schematic, because the model bins by finger width:
+    # pairs of 10 um in ABBA groups of four fingers a side, tail units of two
+    # 10 um fingers.
+    if {$pnf % 4 != 0} {
+        error "ocola_chain: pnf=$pnf does not fill ABBA groups of four fingers a side"
+    }
+    set groups     [expr {$pnf / 4}]
+    set tail_units [expr {int($tail)}]
+    set wp 10.0
+    set wt 10.0
     set up     [unit sky130_fd_pr__nfet_01v8_lvt $wp $pl top]
     set down   [unit sky130_fd_pr__nfet_01v8_lvt $wp $pl bottom]
     set mirror [unit sky130_fd_pr__nfet_01v8 $wt 0.5 bottom]

@@ -68,18 +68,6 @@ proc ocola_load::tap_strip {kind x1 x2 y bar1 bar2} {
 # Generated devices
 # ----------------------------------------------------------------------------
 
-# Even finger count, width on a 10 nm grid so that the generator's centred
-# device keeps its edges on the 5 nm grid
-proc ocola_load::fingers {total widest} {
-    for {set count 2} {$count < 1000} {incr count 2} {
-        set width [format %.2f [expr {double($total) / $count}]]
-        if {$width <= $widest + 1e-9 && abs($count * $width - $total) <= 0.005 * $total} {
-            return [list $count $width]
-        }
-    }
-    error "ocola_load: no finger split for W = $total"
-}
-
 proc ocola_load::generate {device args} {
     set params [sky130::${device}_defaults]
     foreach {key value} $args {
@@ -218,8 +206,14 @@ proc ocola_load::draw_half {half params} {
     # Device cells
     # ------------------------------------------------------------------------
 
-    lassign [fingers [expr {5.0 * $lnf}] 10.0] loadCount loadWidth
-    lassign [fingers $bleed 10.0] bleedCount bleedWidth
+    # fingers as in the schematic, because the model bins by finger width
+    if {$lnf % 2 != 0 || $bleed % 2 != 0} {
+        error "ocola_load: lnf=$lnf and bleed=$bleed must be even, because fingers pair up on shared drains"
+    }
+    set loadCount  [expr {int($lnf)}]
+    set loadWidth  10.0
+    set bleedCount [expr {int($bleed)}]
+    set bleedWidth 4.0
     set shuntSplit [expr {int(ceil($sw / 3.0 - 1e-9))}]
     set shuntWidth [format %.2f [expr {double($sw) / $shuntSplit}]]
     set shuntCount [expr {3 * $shuntSplit}]
