@@ -16,7 +16,7 @@ vsn    sn  0  pwl(0 0 {t_step} 0 {t_step+20p} -1m)
 
 .control
 save v(outp) v(outn)
-tran 2p $&t_stop
+tran 5p $&t_stop
 write stability.raw v(outp) v(outn)
 .endc
 

@@ -25,22 +25,16 @@ xsink2  pmir  ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=1
 * ss_cold, where the outputs see 0.5 V less Vsd than the diode.
 xpdio1  pmir  pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpdio2  pmir  pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpnb1   nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpnb2   nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpnb3   nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpnb4   nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpnb5   nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpnb6   nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpnb7   nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpnb8   nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpnb    nb    pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=16 mult=16
++       ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpnbd1  nbd   pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpnbd2  nbd   pmir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ----------------------------------------------------------------------------
 * Tail and DAC diodes
 * ----------------------------------------------------------------------------
-* one tail unit, 80 uA, 4 uA/um, gm/ID 13.6 at tt, fingers as in the chain
-xnb     nb    nb   vss vss sky130_fd_pr__nfet_01v8 w=20  l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* one tail unit, 160 uA, 4 uA/um, gm/ID 13.6 at tt, fingers as in the chain
+xnb     nb    nb   vss vss sky130_fd_pr__nfet_01v8 w=40  l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * four DAC units, 3.75 uA each, so the step follows stage 1's gm
 xnbd1   nbd   nbd  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4   ad=0.145 as=0.145 pd=1.58  ps=1.58
@@ -52,34 +46,35 @@ xnbd4   nbd   nbd  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4   ad=0.145 as=0.145
 * Stage 1 replicas
 * ----------------------------------------------------------------------------
 * These sizes copy stage 1's input device and load, and must follow them.
-* The input replica runs at stage 1's current density (10.6 um at L 0.25 for
-* 80 uA, 7.6 uA/um). The load replica carries 240 uA at the stage 1 load's
-* 4 uA/um in 10 um fingers, so vcm sits at that load's Vgs below vdd.
+* The input replica runs at stage 1's current density (21 um at L 0.25 for
+* 160 uA, 7.6 uA/um). The load replica carries 320 uA at the stage 1 load's
+* 3 uA/um in 10 um fingers, so vcm sits at that load's Vgs below vdd.
 
 * half stage for pb: bleed diode over the input replica over one tail unit
-* One 4 um bleed finger carries a tail unit's 80 uA, 20 uA/um, which halves
+* Two 4 um bleed fingers carry a tail unit's 160 uA, 20 uA/um, which halves
 * the bleeds' drain capacitance in the chain against 10 uA/um.
-xbleed  pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xinput  pb    vcm   tail  vss sky130_fd_pr__nfet_01v8_lvt w=10.6 l=0.25 ad=3.07  as=3.07  pd=21.78 ps=21.78
-xtail   tail  nb    vss   vss sky130_fd_pr__nfet_01v8     w=20   l=0.5  nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xbleed1 pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xbleed2 pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xinput  pb    vcm   tail  vss sky130_fd_pr__nfet_01v8_lvt w=21   l=0.25 ad=6.09  as=6.09  pd=42.58 ps=42.58
+xtail   tail  nb    vss   vss sky130_fd_pr__nfet_01v8     w=40   l=0.5  nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
-* load replica for vcm, 240 uA, six fingers of 10 um
+* load replica for vcm, 320 uA, ten fingers of 10 um
 * The replica also charges the off-chip coupling capacitors at power-up, and
 * its 1/gm into 200 nF sets how long rst_n must stay low.
-xload   vdd   gate  vcm   vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6
-+       ad=8.7 as=11.6 pd=61.74 ps=82.32
+xload   vdd   gate  vcm   vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10
++       ad=17.4 as=14.5 pd=123.48 ps=102.9
 
 * gate fed through poly as in the load, it carries no current at DC
 xrf     vdd   gate  vss       sky130_fd_pr__res_high_po   w=0.69 l=16
 
-* three tail units, 240 uA
-xsinkv  vcm   nb    vss   vss sky130_fd_pr__nfet_01v8     w=20   l=0.5  nf=2 m=3 mult=3
-+       ad=2.9 as=5.8 pd=20.58 ps=41.16
+* two tail units, 320 uA
+xsinkv  vcm   nb    vss   vss sky130_fd_pr__nfet_01v8     w=40   l=0.5  nf=2 m=2 mult=2
++       ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * ----------------------------------------------------------------------------
 * vcm decoupling
 * ----------------------------------------------------------------------------
-* 3.6 pF. vcm sinks no more than the replica's 240 uA, so a positive
+* 3.6 pF. vcm sinks no more than the replica's 320 uA, so a positive
 * common-mode step at the pins recovers slowly.
 xcvcm1  vcm   vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvcm2  vcm   vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

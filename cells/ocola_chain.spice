@@ -31,12 +31,12 @@ xp1   gate  peak1 vdd   vdd   sky130_fd_pr__pfet_01v8 w={2*sw} l=0.15 nf=2
 * ----------------------------------------------------------------------------
 * Multiplied kit devices also get mult, because the kit scales the mismatch
 * draw by 1/sqrt(mult) and ngspice's m alone leaves it at one unit's sigma.
-* Fingers are drawn exactly as here: pairs of 10 um, tail units of two 10 um
-* fingers (80 uA) and bleed units of one 4 um finger (80 uA), the same as the
+* Fingers are drawn exactly as here: pairs of 10 um, tail units of two 20 um
+* fingers (160 uA) and bleed units of one 4 um finger (about 70 uA), the same as the
 * diodes in ocola_bias. The model bins by finger width, and wider fingers
 * moved the tail current by +7 % and the bleed current by -21 %.
 
-.subckt ocola_stage inp inn outp outn nb pb vdd vss pnf=8 pl=0.25 tail=16 bleed=6
+.subckt ocola_stage inp inn outp outn nb pb vdd vss pnf=8 pl=0.25 tail=8 bleed=6
 
 * input pair
 xm1   outn  inp   tail  vss   sky130_fd_pr__nfet_01v8_lvt w={10*pnf} l={pl} nf={pnf}
@@ -47,8 +47,8 @@ xm2   outp  inn   tail  vss   sky130_fd_pr__nfet_01v8_lvt w={10*pnf} l={pl} nf={
 +     as={2.9*floor((pnf+2)/2)} ps={20.58*floor((pnf+2)/2)}
 
 * tail mirror
-xt    tail  nb    vss   vss   sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 m={tail} mult={tail}
-+     ad=2.9 as=5.8 pd=20.58 ps=41.16
+xt    tail  nb    vss   vss   sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=2 m={tail} mult={tail}
++     ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * bleeds
 xbp   outp  pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4 l=0.5 m={bleed} mult={bleed}
@@ -65,25 +65,25 @@ xbn   outn  pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4 l=0.5 m={bleed} mult={
 * 120 ohm at w = 2.85 um, 400 ohm at 0.69 um) sets a floor under one leg.
 
 .subckt ocola_load1 out peak0 peak1 vdd vss
-* 3.9 uA/um, Vgs 0.80 V at ss_cold; five 2.85 um legs, gm Rf near 1 at tt
-* keeps Rf's own noise small at the input
-xl    out   peak0 peak1 vdd vss ocola_load nf=20 l=0.5 rw=2.85 rl=0.75 rm=5 sw=6
+* 2.8 uA/um, Vgs 0.77 V at ss_cold; five 2.85 um legs, 47 ohm at tt and
+* code 2, so gm Rf stays near 0.4 and Rf adds little noise at the input
+xl    out   peak0 peak1 vdd vss ocola_load nf=20 l=0.5 rw=2.85 rl=1.0  rm=5 sw=6
 .ends ocola_load1
 
 .subckt ocola_load2 out peak0 peak1 vdd vss
-* 3.6 uA/um; three 0.69 um legs, about 0.25 kohm, 1.0 dB of the chain's
-* peaking at code 3 at ff_cold
-xl    out   peak0 peak1 vdd vss ocola_load nf=6  l=0.5 rw=0.69 rl=1.0 rm=3 sw=0.75
+* 5.9 uA/um; three 0.69 um legs, 0.31 kohm at code 2, gm Rf of 1.4
+xl    out   peak0 peak1 vdd vss ocola_load nf=6  l=0.5 rw=0.69 rl=1.0  rm=3 sw=0.75
 .ends ocola_load2
 
 .subckt ocola_load3 out peak0 peak1 vdd vss
-* 3.3 uA/um; three of the shortest legs that Magic draws clean
+* 3.5 uA/um; three short 0.69 um legs, 0.26 kohm, gm Rf of 1.1
 xl    out   peak0 peak1 vdd vss ocola_load nf=8  l=0.5 rw=0.69 rl=0.61 rm=3 sw=0.5
 .ends ocola_load3
 
 .subckt ocola_load4 out peak0 peak1 vdd vss
-* 4.9 uA/um, gm 4.1 mS at ss_cold; one wide leg, m of about 2 at code 3
-xl    out   peak0 peak1 vdd vss ocola_load nf=6  l=0.5 rw=2.85 rl=0.6 rm=1 sw=2
+* 6.8 uA/um; one wide leg of the shortest length that Magic draws clean,
+* because stage 4 peaked most at ff_cold
+xl    out   peak0 peak1 vdd vss ocola_load nf=6  l=0.5 rw=2.85 rl=0.51 rm=1 sw=2
 .ends ocola_load4
 
 * ----------------------------------------------------------------------------
@@ -96,24 +96,24 @@ xl    out   peak0 peak1 vdd vss ocola_load nf=6  l=0.5 rw=2.85 rl=0.6 rm=1 sw=2
 .subckt ocola_chain gp gn outp outn injp injn nb pb peak0 peak1 vdd vss
 
 * stage 1
-* pair gm/ID 15, gm 21 mS at tt, wide for noise; gain 1.7 because the load
-* keeps half of the side current (the DAC's current moves it little)
+* pair gm/ID 15, gm 22 mS at tt, wide for noise; the load keeps 37 % of
+* its side, which gives a gain of 2 against stage 2's noise
 xs1   gp    gn    injp  injn  nb pb vdd vss ocola_stage
 +     pnf=20  pl=0.25
 * 3.0 mA at tt
-+     tail=38
-* 0.7 mA a side, the load keeps 0.71 mA of 1.52 mA with the DAC's 118 uA
++     tail=19
+* 0.97 mA a side, the load keeps 0.57 mA of 1.54 mA with the DAC's 118 uA
 +     bleed=14
 xl1p  injp  peak0 peak1 vdd vss ocola_load1
 xl1n  injn  peak0 peak1 vdd vss ocola_load1
 
 * stage 2
-* pair gm 21 mS at tt, the noise of stage 2 still counts at the input
+* pair gm 19 mS at tt, its noise still counts at the input
 xs2   injp  injn  mid2p mid2n nb pb vdd vss ocola_stage
 +     pnf=12  pl=0.18
-* 2.8 mA at tt
-+     tail=32
-* 1.0 mA a side, the load keeps 0.29 mA
+* 2.5 mA at tt
++     tail=16
+* 0.84 mA a side, the load keeps 0.36 mA
 +     bleed=12
 xl2p  mid2p peak0 peak1 vdd vss ocola_load2
 xl2n  mid2n peak0 peak1 vdd vss ocola_load2
@@ -122,9 +122,9 @@ xl2n  mid2n peak0 peak1 vdd vss ocola_load2
 * shortest pair, for the bandwidth of stage 2's node
 xs3   mid2p mid2n mid3p mid3n nb pb vdd vss ocola_stage
 +     pnf=12  pl=0.15
-* 2.5 mA at tt
-+     tail=30
-* 0.9 mA a side, the load keeps 0.28 mA
+* 2.3 mA at tt
++     tail=15
+* 0.83 mA a side, the load keeps 0.28 mA
 +     bleed=12
 xl3p  mid3p peak0 peak1 vdd vss ocola_load3
 xl3n  mid3n peak0 peak1 vdd vss ocola_load3
@@ -133,9 +133,9 @@ xl3n  mid3n peak0 peak1 vdd vss ocola_load3
 * small short pair, because its Miller load on stage 3 set the bandwidth
 xs4   mid3p mid3n outp  outn  nb pb vdd vss ocola_stage
 +     pnf=8   pl=0.15
-* 2.1 mA at tt
-+     tail=33
-* 0.8 mA a side, the load keeps 0.27 mA
+* 2.6 mA at tt
++     tail=17
+* 0.84 mA a side, the load keeps 0.41 mA
 +     bleed=12
 xl4p  outp  peak0 peak1 vdd vss ocola_load4
 xl4n  outn  peak0 peak1 vdd vss ocola_load4

@@ -367,14 +367,14 @@ proc draw_core {cell stage} {
 
     # Fingers as in the schematic, because the model bins by finger width:
     # pairs of 10 um in ABBA groups of four fingers a side, tail units of two
-    # 10 um fingers.
+    # 20 um fingers.
     if {$pnf % 4 != 0} {
         error "ocola_chain: pnf=$pnf does not fill ABBA groups of four fingers a side"
     }
     set groups     [expr {$pnf / 4}]
     set tail_units [expr {int($tail)}]
     set wp 10.0
-    set wt 10.0
+    set wt 20.0
     set up     [unit sky130_fd_pr__nfet_01v8_lvt $wp $pl top]
     set down   [unit sky130_fd_pr__nfet_01v8_lvt $wp $pl bottom]
     set mirror [unit sky130_fd_pr__nfet_01v8 $wt 0.5 bottom]
