@@ -12,7 +12,7 @@ CORNER  ?= tt
 # posts of the sign-off runs find the project's Python first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup logic prbs gmid top sim crossings pytest test signoff lock clean
+.PHONY: all setup logic prbs gmid top sim crossings pytest test signoff results lock clean
 
 all: setup
 
@@ -105,6 +105,10 @@ signoff: setup layout
 	signoff run signoff/ocola_chain.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
+
+# README's results table from the last sign-off run
+results: setup
+	$(PYTHON) -m ocola.results README.md
 
 lock:
 	signoff lock

@@ -9,10 +9,12 @@ OCOLA design notes
 1. Operating point
 ==================
 
-The chain runs stage 1 at 2.4 mA, stages 2 and 3 at 1.8 and 1.2 mA and stage
-4 at 2.0 mA, from tail units of 20 uA mirrored from ibias. The table below
-gives the operating point of the whole ocola cell at trim 32, by an .op of
-the ac bench's deck at tt and ss_cold, schematic.
+The chain runs stage 1 at 3.0 mA, stages 2 and 3 at 2.5 and 2.3 mA and stage
+4 at 2.6 mA, from tail units of 160 uA mirrored from ibias. Each bleed unit
+carries about 70 uA. The table below gives the operating point of the whole
+ocola cell at trim 32, by an .op of the ac bench's deck with the extracted
+chain (tail Vds, vcm and supply current) and with its schematic (gm and load
+current, which need the schematic's device names).
 
 .. list-table::
    :header-rows: 1
@@ -21,24 +23,23 @@ the ac bench's deck at tt and ss_cold, schematic.
      - tt
      - ss_cold
    * - vcm, stage 1 input common mode (V)
-     - 1.04
-     - 0.91
+     - 1.056
+     - 0.928
    * - tail Vds, stages 1 / 2 / 3 / 4 (mV)
-     - 307 / 310 / 294 / 294
-     - 155 / 160 / 154 / 143
+     - 349 / 342 / 334 / 331
+     - 190 / 177 / 153 / 153
    * - stage 1 pair gm (mS)
-     - 16
-     - 17
+     - 21.6
+     - 22.7
    * - stage 1 load current, of the side's pair and DAC current (mA)
-     - 0.81 of 1.32
-     - 0.74 of 1.20
+     - 0.57 of 1.54
+     - 0.54 of 1.41
    * - supply current, operating point (mA)
-     - 7.9
-     - 7.2
+     - 11.0
+     - 9.9
 
-Stage 4's tail sits 7 mV under the plan's 150 mV target at ss_cold. It
-still meets every row there, and the margin is left for the layout work,
-where the stage 4 pair is drawn.
+Every tail keeps the plan's 150 mV at ss_cold. The stage 1 load carries 37 %
+of its side's current, under the plan's half, see section 3.
 
 2. Design failures
 ==================
@@ -132,8 +133,9 @@ Vds than the diodes. L = 1 um cut the worst errors to -3.6 % and -4.4 %.
 
 With coupling capacitors of 100 nF a side starting empty, vcm must charge
 200 nF. A 50 uA load replica took 1.9 ms to settle within 1 mV at ss_hot.
-The replica now carries 200 uA, and vcm settles within 1 mV in 0.45 ms at
-ss_hot (scratch transient of the whole cell with tied logic). The README
+The replica then carried 200 uA, and vcm settled within 1 mV in 0.45 ms at
+ss_hot (scratch transient of the whole cell with tied logic). It carries
+320 uA since the resize of section 2.14. The README
 asks for rst_n low for 1 ms after power-up, and the powerup bench calibrates
 at that time at every corner.
 
@@ -155,6 +157,125 @@ With ngspice's default reltol, inputs under about 0.3 mV were decided at
 random. The comparator bench sets reltol = 1e-4. In the top bench the same
 uncertainty sits at the chain's output, where it is negligible at the input.
 
+2.14 Noise and bandwidth at the crossed ss_hot
+---------------------------------------------
+
+With low poly at ss_hot the first build gave 314 uVrms on the noise bench and
+0.879 GHz at code 2 on the ac bench. A breakdown of that .noise run by device
+put 24 % of the noise power in the stage 1 pair, 21 % in the stage 2 pair and
+18 % in the stage 1 loads, because stage 1 gained only 1.3. Three recorded
+attempts followed, each judged at ss_hot (noise, bandwidth at code 2) and at
+ff_cold (peaking at code 3) on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Noise (uVrms)
+     - Bandwidth (GHz)
+     - Peaking (dB)
+   * - 1
+     - stage 1 pair from 24 to 40 fingers of 5 um, tail from 2.4 to 3.0 mA,
+       the extra current in the bleeds, so stage 1 gains 1.6
+     - 262
+     - 0.85
+     - 1.21
+   * - 2
+     - bleed units at twice the current density (one replica diode), so the
+       bleeds' drain capacitance halves
+     - 250
+     - 0.95
+     - 1.26
+   * - 3
+     - wire estimates raised to the first extraction (55, 40, 33 and 31 fF on
+       the four outputs), stages 2 and 3 scaled up, pairs of stages 3 and 4
+       at L = 0.15 um, Rf set stage by stage by a coordinate search with
+       peaking at most 1.3 dB at ff_cold
+     - 239
+     - 1.17
+     - 1.29
+
+The finger widths of section 2.15 then moved the operating point, and a last
+search in the new units and the extracted chain gave the figures below, from
+``signoff sim`` on the extracted chain. Noise meets the schematic target of
+270 uVrms and bandwidth meets the stretch of 1.1 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Run
+   * - noise
+     - 242.6 uVrms
+     - noise bench, ss_hot, extracted
+   * - bandwidth, code 2
+     - 1.101 GHz
+     - ac bench, ss_hot, extracted
+   * - peaking, code 3
+     - 1.37 dB
+     - ac bench, ff_cold, extracted
+
+The noise is highest with low poly because of the termination, not the
+chain's bandwidth. A breakdown of the noise bench's .noise run by device at ss
+with 1.71 V and 85 C gives every amplifier device 13 to 15 % more noise with
+low poly than with high poly (238.5 against 210.4 uVrms in all, schematic).
+The 50 ohm termination is poly too, and at low poly its 43 ohm takes a
+smaller share of the source voltage than 57 ohm does at high poly, so every
+noise voltage behind the pins is referred to the source with a larger gain,
+(43 + 50)/43 against (57 + 50)/57. The series switches carry 20 % of the
+noise power at both corners, the stage 1 pair 31 %, the stage 2 pair 13 % and
+the stage 1 loads 14 %.
+
+2.15 Fingers binned by width
+----------------------------
+
+The first extracted chain gave 24.5 dB and 4 dB of peaking at ff_cold against
+33.4 dB on its schematic, with the sizes of every device equal in LVS. The
+kit's models are binned by finger width. The layout drew 10 um fingers of
+bleeds whose schematic units are 1 um wide, and a pfet_01v8 at L = 0.5 um
+carried 21 % less current a micron there (scratch .op at ff_cold), while tail
+fingers of 15 um carried 7 % more than the 5 um diode that they mirror. The
+loads therefore carried far more current. The schematic now gives the
+fingers that are drawn (pairs and loads of 10 um, tail units of two 20 um
+fingers, bleed units of one 4 um finger), the bias diodes use the same
+fingers, and the layout script draws exactly these widths.
+
+2.16 Shortest drawn Rf leg
+--------------------------
+
+Magic draws a res_high_po body 0.16 um shorter than its l, and its full rules
+want at least 0.35 um, so a leg of l = 0.5 um failed drc (P+ poly.1a) while
+the KLayout deck passed it. No leg is shorter than 0.51 um.
+
+2.17 Wire loads above the estimates
+-----------------------------------
+
+The first extraction gave 54 to 59 fF on injp and injn, 37 to 41 fF on the mid
+nets and 31 fF on the outputs, against estimates of 10 to 15 fF. About 16 fF of
+each stage 1 output sits inside the load block, on metal over neighbouring
+terminals. The final layout gives 64 / 69, 39 / 44, 39 / 43 and 26 / 28 fF on
+the p / n sides of the four outputs, from ``signoff extract``. The n side
+carries 1 to 5 fF more, because its feed to the next gates crosses the pair.
+
+2.18 Stability bench on the extracted chain
+-------------------------------------------
+
+With the extracted chain the stability bench ran for more than 7 minutes of
+CPU a code at 2 ps steps, against 10 s on the schematic. The bench now steps
+at 5 ps, which took 15 s at ff_cold code 3 and gives the same ringing to the
+second digit.
+
+2.19 Load expression off by half
+--------------------------------
+
+Against the load bench, the textbook expression L = Cgs (gm Rf - 1) /
+(gm + gmb)^2 gave 3.0 nH where the bench measured 5.0 nH (load 2, tt,
+code 2). The charge model is not reciprocal: the source's own capacitance Css
+is smaller than Cgs, and the overlap capacitance is outside the model's Cgs.
+The expression in section 4 takes both, and agrees within 3 %.
+
 3. Budgets not yet met
 ======================
 
@@ -167,81 +288,154 @@ specification is met.
    * - Budget
      - Figure
      - Run
+   * - stage 1 load carries at least half of its side's current (review R5)
+     - 37 % at tt and ss_cold
+     - .op of the ac deck, schematic
    * - DAC DNL 0.1 mV, about 0.18 of a step at the mid-scale transition
-     - sigma 0.11 step over 32 draws, worst 0.22 step at ss_cold
-     - dac bench, mid_dnl_lsb, 8 samples at each corner
+     - see the dac rows of the sign-off run (mid_dnl_lsb, 8 samples a corner)
+     - dac bench
    * - comparator input capacitance 10 fF
      - 24 fF a side
      - comparator scratch runs, tt
-   * - stage 4 tail Vds 150 mV at ss_cold
-     - 143 mV
-     - .op of the ac deck, ss_cold
-   * - stretch bandwidth 1.1 GHz
-     - 1.07 GHz at ss_hot, code 2
-     - ac bench, ss_hot
 
-The chain's pre-trim offset keeps its budget of 3 mV sigma. The top bench
-gave a standard deviation of 2.0 to 2.1 mV over the 8 draws at each corner,
-4.4 mV on the largest, against a DAC range of +-12.0 mV at ff_cold (7.28 uA
-a code from the dac bench over stage 1's 19.2 mS from an .op of the ac deck).
-
-A DAC unit of W = 1 um and L = 8 um measured 0.73 % current sigma against
-1.78 % in a scratch run, which would meet the DNL budget at the cost of about
-3 pF on nbd.
+The stage 1 load keeps 37 % of the side current, because with 10 bleed units
+in place of 14 it kept 55 %, and the noise rose from 236 to 257 uVrms and the
+gain at ff_cold fell to 30.2 dB (scratch runs of the schematic with the
+extracted wire loads as estimates). The
+DAC's 118 uA a side at mid-scale moves the load current by 21 % at the ends of
+its range. Stage 1 is not inductive (gm Rf of 0.4), so peaking does not
+follow it, and the top bench's samples calibrate and pass every row with the
+trims they reach.
 
 4. Load impedance
 =================
 
-The load bench measures by .ac the impedance into each load and fits L and Q
-where it is inductive. At tt, code 2, loads 2 and 3 read 14.1 and 14.3 nH,
-with Q of 0.24 and 0.17. L = C/(gm1 gm2) gives 26.8 and 28.6 nH, 47 % and
-50 % high, because that form leaves out the 1/gm1 that stands in series with
-Rf. The full low-frequency expansion, L = C (Rf - 1/gm1) / gm1, gives 14.8
-and 10.8 nH. Loads 1 and 4 are not inductive at all, because their Rf sits
-under 1/gm1 to hold m above 2. The doubled-Rf fault shows the other side of
-this trade: the chain then reaches 2.2 GHz at ss_cold but peaks by 5.9 dB at
-code 3.
+The load bench copies each stage's load beside the amplifier and holds the
+copy at the DC voltage of its stage output through a large inductor, so the
+copy carries the drawn load's current. It measures Z into the output by .ac,
+L from the slope of Im(Z) between 10 and 20 MHz and Q as the peak of Im(Z) /
+Re(Z). The expression takes the copy's operating point:
 
-5. CPU time
-===========
+   Y = gm + gmb + s Css - (gm + s Csg) s Cgs / (G + s Cgg)
 
-The table below gives the ngspice CPU time of each bench's deck at tt, as
-written by ``signoff run``, run again by hand on one thread of this machine.
-Benches with a code give one code. The comparator gives one mismatch sample.
+with Cgs, Csg, Css and Cgg from the charge model, each with its overlap
+capacitance and Css with the source junction, and G the gate conductance
+that Rf and the shunts give at the code, measured on a second copy at 1 MHz.
+At low frequency this gives L = (gm Cgs / G - Css) / (gm + gmb)^2, so a load
+is inductive where gm Cgs / G exceeds Css.
+
+The rows load_inductance and load_q hold L and peak Q of every inductive load
+within 10 % of the expression. The expression leaves out the gate node's
+other capacitance (shunt drains and the poly's own capacitance), which moves
+Q by a few percent, and the slope between 10 and 20 MHz, which differs from
+the derivative at zero by less than 1 %. The agreement seen is 0.4 to 2.2 % in
+L and 2.0 to 5.2 % in Q, and 10 % still fails a factor of two in Rf, gm or
+Cgs.
+
+Loads 2 and 3 are inductive at every code. Load 4 is inductive at codes 1
+to 3 and not at code 0, where both shunts raise its gate conductance above
+gm Cgs / Css. Load 1 is not inductive at any code. Its Rf of about 50 ohm
+keeps gm Rf near 0.4, so that Rf's noise stays small at the input, and its
+node is fast enough without peaking. The figures of every code are in the
+sign-off run's values (bench load, tt).
+
+5. Layout
+=========
+
+The chain is drawn by layout/ocola_chain.tcl with the kit's device generators
+in Magic, and the load block of each stage by layout/ocola_load.tcl. The
+scripts read every size from cells/ocola_chain.spice, so a resize redraws by
+itself, and ``make layout`` writes build/layout/ocola_chain.gds. Each stage is
+a column with its load block over its pair and tail, stage 1 at the left.
+
+Each pair is one row of ABBA groups of four 10 um fingers a side, with a
+dummy at each end on the tail net. The tail units sit in a row under the
+pair, with vss dummies at the ends and a substrate ring, and each unit
+reaches the tail line through its own contacts and via. Each load block holds
+the outn half and its mirror image: the bleed in its n-well, a substrate tie
+strip, the load fingers between dummies, the Rf legs side by side with a
+dummy leg at each end, and the shunts under an n-well tie bar. The outputs
+rise in metal 3 to the load pins and run in metal 4 to the next gates, as
+mirror images. The final chain is 256 um by 71 um, and the extracted netlist
+holds 552 devices with its capacitance. drc (Magic's full rules and the
+kit's KLayout deck) and lvs pass in ``signoff run signoff/ocola_chain.toml``.
+
+The picture doc/ocola_chain_layout.png is made by ``make layout-png``.
+
+6. Crossings
+============
+
+``make crossings`` runs the ac, stability, noise, eye, dac and top benches
+once without mismatch, and the comparator bench with 5 samples, at the
+pairings of the ranges that the locked corners leave out, through
+benches/crossings.toml. It ran once on the extracted chain of section 5, with
+the results below. Every row of the specification was met at every
+crossing.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - CPU time at tt (s)
-     - Runs in one ``signoff run``
-   * - ac
-     - 0.9
-     - 16
-   * - stability
-     - 10.2
-     - 16
-   * - eye
-     - 95
-     - 4
-   * - noise
-     - 0.9
-     - 4
-   * - top
-     - 85 (budget 120)
-     - 36
-   * - powerup
-     - 70
-     - 4
-   * - dac
-     - 1.0
-     - 32
-   * - comparator
-     - 5.4
-     - 120
+   * - Crossing
+     - Gain (dB)
+     - Bandwidth, code 2 (GHz)
+     - Peaking, worst code (dB)
+     - Ringing (%)
+     - Eye (UI)
+     - Noise (uVrms)
+     - Top: bit errors, offset (mV)
+     - Comparator sigma (mV)
+   * - ff, 1.71 V, 85 C, low poly
+     - 30.46
+     - 1.587
+     - 0.00
+     - 0.077
+     - 0.985
+     - 220.6
+     - 0, 0.19
+     - 2.84
+   * - ff, 1.71 V, 85 C, high poly
+     - 30.46
+     - 2.006
+     - 0.06
+     - 0.062
+     - 0.985
+     - 195.5
+     - 0, 0.19
+     - 2.84
+   * - ss, 1.71 V, -40 C, low poly
+     - 33.80
+     - 1.391
+     - 0.00
+     - 0.060
+     - 0.965
+     - 181.2
+     - 0, 0.16
+     - 2.97
+   * - ss, 1.71 V, 85 C, high poly
+     - 33.61
+     - 1.352
+     - 0.00
+     - 0.046
+     - 0.960
+     - 214.7
+     - 0, 0.20
+     - 2.91
+   * - ff, 1.89 V, -40 C, low poly
+     - 32.14
+     - 2.595
+     - 0.03
+     - 0.077
+     - 0.982
+     - 146.1
+     - 0, 0.15
+     - 2.94
 
-CI on a clean clone took 33 minutes of wall time on 8 cores, of which the
-spec check took 1602 s and the Rf fault 5 s. Run eight at a time, a top
-bench run took 274 s of wall time on average, about three times its CPU time
-alone, so the top bench's 36 runs set CI's time. CI aims at 30 minutes, and
-shortening the top bench's ramps and data window is the first place to look.
+The dac bench's half step read -0.499 to -0.501 codes at every crossing. The
+least gain of all, 30.46 dB, is at fast devices with 85 C and 1.71 V, where
+the gains of stages 3 and 4 fall furthest under gm_in / gm_L (8.2 and 7.2 dB
+against 10 dB, schematic), which points at the output conductance of their
+short pairs. It is
+met, with 0.46 dB to spare, and stays as the row gain_fast_hot of the
+project's own (ff_cold with temp 85 C and vdd 1.71 V, which the poly corner
+does not move).
+

@@ -12,8 +12,9 @@ OCOLA design review
 The plan was reviewed before design work, by hand calculation from the kit's
 model and mismatch parameters. Each finding below was fixed in the plan, and
 no limit was eased. The last two columns name the run that covers the finding
-and whether that run holds at tt today. Every run named here was made on the
-schematic with estimated wire loads, by ``signoff run``.
+and whether that run holds at tt today. Every run named here was made by
+``signoff run``, on the extracted gain chain with the other blocks as
+schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +68,8 @@ schematic with estimated wire loads, by ``signoff run``.
      - Stage 1 load carries at least half of its side's current, and every
        bench uses the whole ocola cell with trim 32.
      - ac, eye and stability benches on the ocola cell.
-     - yes
+     - the rows hold, but the stage 1 load keeps 37 % of its side's current
+       since the resize for noise (design notes, sections 2.14 and 3)
    * - R6
      - A shorting gate across live pins leaves 0.8 mV of data in the
        calibration, and a transmission gate barely conducts at ss_cold.
@@ -139,3 +141,60 @@ shortest bench that shows it.
        specified in the README. The powerup bench starts from discharged
        capacitors and calibrates after that time.
      - powerup bench, row offset_powerup, every corner.
+
+3. Findings on the first build
+==============================
+
+The whole amplifier was run at extra corners that cross poly resistance
+against the transistors, on the schematic without mismatch. The locked corners
+were then changed so that ss_hot takes low poly and ff_cold takes high poly,
+and no limit was eased. The last column names the run that covers each
+finding now, on the extracted chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At ss, 1.71 V, 85 C with low poly the noise bench gave 314 uVrms
+       (limit 300) and the ac bench 0.879 GHz at code 2. At ff, 1.89 V,
+       -40 C with high poly, peaking reached 1.26 dB at code 3.
+     - high
+     - Stage 1 widened for gm and gain, bleeds at twice the current
+       density, stages 2 and 3 scaled up, shorter pairs in stages 3 and 4,
+       Rf set stage by stage against the peaking at ff_cold. See the design
+       notes, section 2.14.
+     - noise, bandwidth and peaking rows at the new corners on the
+       extracted chain, ``signoff run``. The crossings by ``make
+       crossings``, design notes section 6.
+   * - V2
+     - The load bench ran by hand only, and its 14 nH was half of
+       C/(gm1 gm2), because that form leaves out 1/gm1 in series with Rf.
+     - medium
+     - The load bench is a row of its own. It holds each inductive load's
+       L and Q within 10 % of the expression from its operating point,
+       which takes the charge model's own Cgs, Csg and Css with the overlap
+       and junction capacitance.
+     - rows load_inductance and load_q at tt, every code.
+   * - V3
+     - Peaking stays under 0.01 dB at every code at tt, so the code buys
+       bandwidth without peaking and there is room to raise Rf.
+     - low
+     - Rf was raised stage by stage until code 3 at ff_cold, where the
+       largest gm meets the highest Rf, held 1.5 dB with margin. Peaking at
+       tt stays under 0.01 dB, because the spread of gm Rf between tt and
+       ff_cold leaves no more room.
+     - peaking row at ff_cold code 3 and the ac bench at tt, every code.
+   * - V4
+     - A clean clone ran CI in 7 minutes on 8 cores (51 CPU minutes), and
+       the layout checks and extracted runs had to keep it near 30 minutes.
+     - low
+     - Devices are drawn with the schematic's finger widths and as few
+       fingers as the matching allows, and the stability bench steps at
+       5 ps.
+     - CI's wall time and the CPU table of the design notes, section 7.

@@ -1,0 +1,48 @@
+# ============================================================================
+# test_results.py   Worst figures of the README's results table
+# ============================================================================
+
+import pytest
+
+from ocola.results import ResultsError, values_of, worst
+
+MAXIMUM = {"name": "peaking", "max": 1.5}
+MINIMUM = {"name": "gain", "min": 30}
+RANGE = {"name": "load_q", "min": -10, "max": 10}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_maximum(order):
+    found = [("tt", 0.2, "extracted"), ("ff_cold", 1.3, "extracted")][::order]
+    assert worst(MAXIMUM, found)[:2] == ("ff_cold", 1.3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_minimum(order):
+    found = [("ss_hot", 32.1, "extracted"), ("tt", 33.6, "extracted")][::order]
+    assert worst(MINIMUM, found)[:2] == ("ss_hot", 32.1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_range_takes_the_sign(order):
+    found = [("code=1", 4.0, "schematic"), ("code=2", -6.0, "schematic")][::order]
+    assert worst(RANGE, found)[:2] == ("code=2", -6.0)
+
+
+def test_missing_values_file(tmp_path):
+    with pytest.raises(ResultsError, match="no such file"):
+        values_of(tmp_path / "values.csv")
+
+
+def test_garbled_value(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ngain,tt,3x.1,dB,extracted\n")
+    with pytest.raises(ResultsError, match="unreadable value"):
+        values_of(path)
+
+
+def test_missing_column(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,value\ngain,31\n")
+    with pytest.raises(ResultsError, match="no column"):
+        values_of(path)
