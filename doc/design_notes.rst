@@ -292,8 +292,8 @@ specification is met.
      - 37 % at tt and ss_cold
      - .op of the ac deck, schematic
    * - DAC DNL 0.1 mV, about 0.18 of a step at the mid-scale transition
-     - see the dac rows of the sign-off run (mid_dnl_lsb, 8 samples a corner)
-     - dac bench
+     - sigma 0.11 step over 32 draws, worst 0.25 step
+     - dac bench, mid_dnl_lsb, 8 samples at each corner, CI run
    * - comparator input capacitance 10 fF
      - 24 fF a side
      - comparator scratch runs, tt
@@ -439,3 +439,55 @@ met, with 0.46 dB to spare, and stays as the row gain_fast_hot of the
 project's own (ff_cold with temp 85 C and vdd 1.71 V, which the poly corner
 does not move).
 
+7. CPU time
+===========
+
+The table below gives the ngspice CPU time of each bench's deck at tt, from
+the decks that the CI run below wrote, run again on one thread each, four at
+a time, on this machine. Benches with a code give code 2, and the dac and
+comparator benches one mismatch sample. Every deck but the comparator's
+holds the extracted chain, which has 552 devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU time at tt (s)
+     - Runs in one ``signoff run``
+   * - ac
+     - 5.5
+     - 17, and 16 more for the Rf fault
+   * - stability
+     - 24
+     - 16
+   * - eye
+     - 368
+     - 4
+   * - noise
+     - 7.2
+     - 4
+   * - top
+     - 336 (budget 120)
+     - 36
+   * - powerup
+     - 285
+     - 4
+   * - dac
+     - 2.9
+     - 32
+   * - comparator
+     - 5.6
+     - 120
+   * - load
+     - 6.5
+     - 4
+   * - chain (ocola_chain.toml)
+     - 7.1
+     - 4
+
+The layout checks of ocola_chain.toml took 7 s for drc, 3 s for lvs and 3 s
+for the extraction, and its tail-via fault 6 s. CI on a clean clone with an
+empty HOME took 23 minutes of wall time on 8 cores and 166 CPU minutes, of
+which the amplifier's spec check took 1343 s. The top bench is almost three
+times its budget of 120 s, because the extracted chain holds 552 devices
+against some 40 instances of the schematic, and its 36 runs set CI's time.

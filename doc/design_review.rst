@@ -105,8 +105,8 @@ schematics with estimated wire loads.
      - low
      - Budget counts the faults, bench CPU times are listed.
      - design notes, section 5, and CI's wall time.
-     - the top bench holds (85 s at tt), CI's wall time does not (33
-       minutes against about 20)
+     - CI's wall time holds (23 minutes on 8 cores), the top bench does not
+       (336 s at tt on the extracted chain, design notes section 7)
 
 2. Cases from the second review
 ===============================

@@ -25,14 +25,26 @@ class ResultsError(Exception):
     """A run or configuration from which the table can't be written."""
 
 
-def rows_of(config):
-    """Rows of a configuration and of the files that it includes, in order."""
+def load(config):
+    """A configuration with the files that it includes, as (rows, cells)."""
     path = ROOT / config
     if not path.is_file():
         raise ResultsError(f"{config}: no such configuration")
     data = tomllib.loads(path.read_text())
-    rows = rows_of(data["include"]) if "include" in data else []
-    return rows + data.get("spec", [])
+    rows, cells = load(data["include"]) if "include" in data else ([], [])
+    return rows + data.get("spec", []), cells + data.get("cell", [])
+
+
+def netlist_text(label, cells):
+    """signoff's label of a run, with the drawn cells that the run extracted.
+
+    A configuration of kind models labels its runs schematic as long as one
+    of its cells is, so the drawn cells are named beside the label.
+    """
+    drawn = [cell["name"] for cell in cells if cell.get("layout")]
+    if label == "schematic" and drawn:
+        return f"{' and '.join(drawn)} extracted, the rest schematic"
+    return "extracted" if label == "layout" else label
 
 
 def values_of(path):
@@ -58,17 +70,17 @@ def values_of(path):
 def worst(row, found):
     """The value of a row that lies nearest its limit, with its place.
 
-    A row with a maximum takes its largest value, a row with only a minimum
-    its smallest. A row with both takes the value farthest outside the middle
-    of its range.
+    A row with only a minimum takes its smallest value, a row with a maximum
+    or with no limit its largest. A row with both takes the value farthest
+    outside the middle of its range.
     """
     low, high = row.get("min"), row.get("max")
     if low is not None and high is not None:
         middle = (low + high) / 2
         return max(found, key=lambda item: abs(item[1] - middle))
-    if high is not None:
-        return max(found, key=lambda item: item[1])
-    return min(found, key=lambda item: item[1])
+    if low is not None:
+        return min(found, key=lambda item: item[1])
+    return max(found, key=lambda item: item[1])
 
 
 def limit_text(row):
@@ -89,7 +101,8 @@ def table(configs=CONFIGS, build=ROOT / "build/signoff"):
     lines = ["| Row | Limit | Worst figure | Where | Netlist | Bench |", "|---|---|---|---|---|---|"]
     for name in configs:
         values = values_of(Path(build) / name / "spec/values.csv")
-        for row in rows_of(f"signoff/{name}.toml"):
+        rows, cells = load(f"signoff/{name}.toml")
+        for row in rows:
             bench = row["figure"].split(".")[0]
             found = values.get(row["name"])
             if not found:
@@ -98,7 +111,7 @@ def table(configs=CONFIGS, build=ROOT / "build/signoff"):
             where, value, netlist = worst(row, found)
             count = f", {len(found)} values" if len(found) > 1 else ""
             lines.append(f"| {row['name']} | {limit_text(row)} | {value:.4g} {row.get('unit', '')} | "
-                         f"{where}{count} | {netlist} | {bench} |")
+                         f"{where}{count} | {netlist_text(netlist, cells)} | {bench} |")
     return lines
 
 

@@ -4,11 +4,12 @@
 
 import pytest
 
-from ocola.results import ResultsError, values_of, worst
+from ocola.results import ResultsError, netlist_text, values_of, worst
 
 MAXIMUM = {"name": "peaking", "max": 1.5}
 MINIMUM = {"name": "gain", "min": 30}
 RANGE = {"name": "load_q", "min": -10, "max": 10}
+PRINTED = {"name": "offset_pre"}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -46,3 +47,16 @@ def test_missing_column(tmp_path):
     path.write_text("row,value\ngain,31\n")
     with pytest.raises(ResultsError, match="no column"):
         values_of(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_printed_row_is_the_largest(order):
+    found = [("tt", 0.14, "schematic"), ("ss_cold", 2.4, "schematic")][::order]
+    assert worst(PRINTED, found)[:2] == ("ss_cold", 2.4)
+
+
+def test_netlist_names_the_drawn_cells():
+    cells = [{"name": "ocola_term"}, {"name": "ocola_chain", "layout": "build/layout/ocola_chain.gds"}]
+    assert netlist_text("schematic", cells) == "ocola_chain extracted, the rest schematic"
+    assert netlist_text("layout", cells) == "extracted"
+    assert netlist_text("schematic", cells[:1]) == "schematic"
