@@ -97,8 +97,11 @@ schematics with estimated wire loads.
      - The planted faults of the first plan would pass every row.
      - medium
      - Bit 5 drawn with 48 units, and Rf doubled in every load.
-     - signoff faults check. The Rf fault is planted and caught by the
-       peaking row. The DAC fault waits for the model.
+     - signoff faults check. Since the chain is drawn, the Rf fault draws
+       every Rf leg at twice its length (Rf 30 to 50 % higher), and the
+       peaking row catches it at ff_cold code 3 (4.2 dB in a scratch run of
+       the ac bench). The tail-via fault is caught by lvs. The DAC fault
+       waits for the model.
      - the Rf fault is caught, the DAC fault is not built
    * - R10
      - CI time rests on the top bench holding 120 s at tt.
