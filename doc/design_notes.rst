@@ -356,7 +356,7 @@ the outn half and its mirror image: the bleed in its n-well, a substrate tie
 strip, the load fingers between dummies, the Rf legs side by side with a
 dummy leg at each end, and the shunts under an n-well tie bar. The outputs
 rise in metal 3 to the load pins and run in metal 4 to the next gates, as
-mirror images. The final chain is 256 um by 71 um, and the extracted netlist
+mirror images. The final chain is 168 um by 82 um, and the extracted netlist
 holds 552 devices with its capacitance. drc (Magic's full rules and the
 kit's KLayout deck) and lvs pass in ``signoff run signoff/ocola_chain.toml``.
 
