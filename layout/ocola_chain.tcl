@@ -49,8 +49,6 @@ proc card_values {card} {
     return $values
 }
 
-# xs1..xs4 of .subckt ocola_chain and the loads of ocola_load1..4, over the
-# defaults of .subckt ocola_stage and .subckt ocola_load
 proc load_values {card} {
     set values {}
     dict for {key value} [card_values $card] {
@@ -59,6 +57,8 @@ proc load_values {card} {
     return $values
 }
 
+# xs1..xs4 of .subckt ocola_chain and the loads of ocola_load1..4, over the
+# defaults of .subckt ocola_stage and .subckt ocola_load
 proc read_stages {path} {
     set defaults {}
     set stages {}
@@ -350,15 +350,6 @@ proc strip_via {x line} {
 # below, and the dummies D sit on the tail net. The tail row is D T ... T D
 # with the dummies on vss. Each tail unit reaches the tail line through the
 # contacts and via over its own drain.
-
-# The generator draws half a finger on the 5 nm grid, so a width keeps to 10 nm.
-proc split_width {name total parts} {
-    set width [expr {round($total / $parts * 100.0) / 100.0}]
-    if {abs($width * $parts / $total - 1.0) > 0.002} {
-        error "ocola_chain: $name of $total um does not split into $parts fingers on the grid"
-    }
-    return $width
-}
 
 proc draw_core {cell stage} {
     set pnf  [dict get $stage pnf]
