@@ -487,7 +487,9 @@ holds the extracted chain, which has 552 devices.
 
 The layout checks of ocola_chain.toml took 7 s for drc, 3 s for lvs and 3 s
 for the extraction, and its tail-via fault 6 s. CI on a clean clone with an
-empty HOME took 23 minutes of wall time on 8 cores and 166 CPU minutes, of
-which the amplifier's spec check took 1343 s. The top bench is almost three
+empty HOME and the shared folder beside it took 23 minutes of wall
+time on 8 cores and 166 CPU minutes at commit 52529c8, of which the
+amplifier's spec check took 1343 s, and 27 minutes, 199 CPU minutes and
+1599 s at commit f816f39, which changed no circuit. The top bench is almost three
 times its budget of 120 s, because the extracted chain holds 552 devices
 against some 40 instances of the schematic, and its 36 runs set CI's time.

@@ -108,7 +108,7 @@ schematics with estimated wire loads.
      - low
      - Budget counts the faults, bench CPU times are listed.
      - design notes, section 5, and CI's wall time.
-     - CI's wall time holds (23 minutes on 8 cores), the top bench does not
+     - CI's wall time holds (23 and 27 minutes on 8 cores in two runs), the top bench does not
        (336 s at tt on the extracted chain, design notes section 7)
 
 2. Cases from the second review
