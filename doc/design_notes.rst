@@ -109,10 +109,13 @@ point, so the coupling keeps the mean level.
 -------------------------------------
 
 When a pair device turns off, its side's bleed has nowhere to go, because
-the NMOS load can only source current. The output then rises to about 1.7 V
-until the bleed enters triode. The eye bench shows that this does not close
-the eye (0.89 UI at ss_hot), so it was kept. Note that outp and outn are not
-symmetric about their common mode in limiting.
+the NMOS load can only source current. The output then rises until the bleed
+enters triode, to the supply itself in full limiting (1.80 V at tt in the
+model bench's DC sweep), while the other side falls only 0.14 to 0.19 V
+below the level at rest. The eye bench shows that this does not close the
+eye (0.89 UI at ss_hot), so it was kept. outp and outn are therefore not
+symmetric about their common mode in limiting, and the datasheet's CDR
+interface section gives their levels at every corner.
 
 2.9 Top bench over its CPU budget
 ---------------------------------
@@ -275,6 +278,62 @@ Against the load bench, the textbook expression L = Cgs (gm Rf - 1) /
 code 2). The charge model is not reciprocal: the source's own capacitance Css
 is smaller than Cgs, and the overlap capacitance is outside the model's Cgs.
 The expression in section 4 takes both, and agrees within 3 %.
+
+2.20 Model frequencies off by 2 pi
+----------------------------------
+
+The first model bench gave the model a bandwidth of 0.28 GHz against the
+transistors' 1.56 GHz at tt (bw_error_pct 82). The stage fits normalise s
+to 2 pi x 1 GHz, and their roots were read as angular frequencies and
+divided by 2 pi once more. Each root is now read in units of 1 GHz, and the
+model bench's tests recover a known stage within 1 %.
+
+2.21 Input network without its pin capacitance
+----------------------------------------------
+
+With the termination and one series R and C behind each pin, the model's
+bandwidth was 5.8 % above the transistors' at tt. The pins' admittance
+falls off in two steps, because the termination and the switches put
+capacitance on the pins themselves as well as behind the switch
+resistance. The fit now takes G + s Cd + s C / (1 + s R C) up to 3 GHz, and
+the error is 1.9 % at tt.
+
+2.22 Zeros and poles out of reach of the fit
+--------------------------------------------
+
+With the DAC bit-5 fault, trim 32 puts 5.5 mV on stage 1's output in place
+of 0.34 mV (model bench's block run at tt), so the chain runs off balance
+and stage 4's gain rises from 2.6 to 4.6.
+A stage's zero, and then its third pole, lay far beyond the band and came
+out of the fit with the wrong sign (a pole at 818 GHz in the right
+half-plane), and the model bench stopped. A stage is now fitted with and
+without each, and the closest fit whose zero and poles lie in the left
+half-plane is taken. Under the fault at ss_cold, stage 4 then fits no
+closer than 8 to 11 %, so a stage's fit error is reported (worst_stage_fit_error_pct)
+and the model_bandwidth row judges the fit as a whole. The worst stage fit
+of the sign-off run misses its block run by 2.2 % up to 3 GHz.
+
+2.23 Comparator referred at its static balance
+----------------------------------------------
+
+The first offset sum took the comparator's gm ratios from an .op of an
+evaluating comparator with its inputs tied, which rests at its balance
+point. There the input pair is in triode (17 uS) and the latch devices
+carry the current (129 uS), so the latch came in at 7.6 times its threshold
+error. Each latch device's gm is now integrated over the evaluation, from
+the falling clock until the latch outputs reach half the supply, against
+the input pair's. That gives 2.53 mV at tt, against the comparator bench's
+2.87 mV over 30 samples.
+
+2.24 Reset released against the clock
+-------------------------------------
+
+rst_n is released with no relation to clk. If the state register left
+reset one edge before the flops of short and half_step, the search would run
+with the inputs connected and no half step, because only the first cycle
+out of reset set them. The isolate state now sets short and half_step on
+every cycle, and the flow bounds the reset's spread over the registers to
+5 ns.
 
 3. Budgets not yet met
 ======================
@@ -444,7 +503,8 @@ does not move).
 
 The table below gives the ngspice CPU time of each bench's deck at tt, from
 the decks that the CI run below wrote, run again on one thread each, four at
-a time, on this machine. Benches with a code give code 2, and the dac and
+a time, on this machine. The command benches give the wall time of their run
+in the sign-off run of the model's commit, where every core was busy. Benches with a code give code 2, and the dac and
 comparator benches one mismatch sample. Every deck but the comparator's
 holds the extracted chain, which has 552 devices.
 
@@ -484,6 +544,16 @@ holds the extracted chain, which has 552 devices.
    * - chain (ocola_chain.toml)
      - 7.1
      - 4
+   * - model (command, wall time)
+     - 142, of which 40 for the block runs, 28 for the 300 calibrations and
+       74 for the PRBS15 eye
+     - 4, and 4 more for the DAC fault
+   * - logic (command, wall time)
+     - 0.8
+     - 1, and 1 more for the logic fault
+   * - flow (command, wall time on 2 cores)
+     - 86
+     - 1
 
 The layout checks of ocola_chain.toml took 7 s for drc, 3 s for lvs and 3 s
 for the extraction, and its tail-via fault 6 s. CI on a clean clone with an
@@ -493,3 +563,131 @@ amplifier's spec check took 1343 s, and 27 minutes, 199 CPU minutes and
 1599 s at commit f816f39, which changed no circuit. The top bench is almost three
 times its budget of 120 s, because the extracted chain holds 552 devices
 against some 40 instances of the schematic, and its 36 runs set CI's time.
+
+8. Behavioural model
+====================
+
+model/ocola_model.va is one OpenVAF module of the whole amplifier. The
+termination, the pin capacitance and the capacitance behind the switches
+load the pins, and a first-order pole carries the pins to the gates, which
+short ties to zero. The input-referred offset adds at the gates. Each stage
+limits as vl tanh(a x / vl) and then filters through its load's pole pair
+and peaking zero and the next node's real pole. The DAC adds its level at
+code 0, each bit's step and the half step at stage 1's output, and a port
+gives the input-referred state of stage 1 (the residual). The comparator is
+a tanh of the output plus its own offset, sampled by an XSPICE flip-flop on
+the falling clock edge while comp_en is high. The real rtl/ocola_cal.sv runs
+in Icarus through d_cosim, so the model holds no cross, timer or transition.
+
+The model bench (ocola/model.py, decks in benches/model) fits every
+parameter at the corner that it is given. Its block runs hold the
+extracted chain with the other blocks as schematics, a 50 ohm source a side
+and 50 fF a side, trim 32.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block run
+   * - termination, pin capacitance, series R and C
+     - .ac, pins against the source, fitted up to 3 GHz
+   * - gate pole
+     - .ac, gates against the pins
+   * - gain, pole pair, zero and real pole of each stage, every code
+     - .ac, each stage's output against its input, fitted up to 3 GHz
+   * - limiting level of each stage
+     - DC sweep of the gates over +-0.3 V, half the swing at the ends
+   * - DAC level at code 0, bit steps, half step
+     - .op at code 0, with each bit alone and with half_step alone
+   * - offset sigma
+     - .op of the schematic (gm, W, L and m of every pair, load and bleed),
+       and a transient of an evaluating comparator
+
+The offset sigma is the Pelgrom sum with the kit's Vth matching constants,
+read from its models_global.spice. A chain device's threshold error moves
+its current by gm dVth into its stage's output, so it is referred to the
+stage's input by gm / gm_in and to the chain's input by the gains ahead.
+The termination, the switches, the Rf resistors and the shunts carry no DC
+current, and the tails move only the common mode, so they add nothing. The
+comparator's latch devices are referred by their integrated gm (section
+2.23). The 300 draws use one fixed seed, each device its own normal draw, and
+each draw is calibrated after its own reset in one transient of 576 us. The
+residual is read after the release, and the yield counts residuals of
+1.0 mV or less.
+
+The table below gives the model bench's figures of the sign-off run at the
+working-tree commit that the README's table names. The transistors'
+bandwidth is taken from the open-circuit source, so it includes the input
+network and is lower than the ac bench's from the pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - bandwidth at code 2, model / transistors (GHz)
+     - 1.588 / 1.559
+     - 1.038 / 1.018
+     - 1.566 / 1.565
+     - 2.772 / 2.758
+   * - offset sigma before trim, chain / comparator at its input (mV)
+     - 1.498 / 2.53
+     - 1.516 / 2.53
+     - 1.527 / 2.52
+     - 1.500 / 2.54
+   * - DC gain from the gates
+     - 48.1
+     - 47.8
+     - 49.0
+     - 40.4
+   * - DAC step and range below zero, input-referred (mV)
+     - 0.356 / 11.0
+     - 0.404 / 12.5
+     - 0.324 / 10.0
+     - 0.304 / 9.41
+   * - largest draw / worst residual (mV)
+     - 5.06 / 0.257
+     - 5.10 / 0.285
+     - 5.12 / 0.246
+     - 5.05 / 0.277
+
+Every draw calibrated to within 0.29 mV, and no search ended at 0 or 63.
+The largest draw of 5.1 mV is 3.4 sigma and lies at half the DAC's range at
+ff_cold, where the range is least. The PRBS15 eye of the model is 0.98 to
+0.99 UI, with no mismatch and trim 32. With the DAC bit-5 fault (48 units)
+the yield fell to 18 % at tt, 11 % at ss_hot, 25 % at ss_cold and 28 % at
+ff_cold (``signoff sim`` of the model bench on a patched copy), because the
+codes near mid-scale are missing.
+
+9. Calibration logic
+====================
+
+The logic's testbench (benches/logic/ocola_cal_tb.sv) runs rtl/ocola_cal.sv
+in Icarus around a behavioural chain with a 0.4 mV step, a gain of 79 and a
+comparator with 1 mV of offset. Its 1983 checks cover every code from 0 to
+63 and offsets beyond both ends (cal_limit), a sweep of 167 offsets across
+the range, each of the 36 decisions inverted in turn, pairs of inverted
+decisions, resets at eight points of the search, the clock stopped in reset
+and after cal_done, and the 96-cycle limit. In the sign-off run it gave no
+failure, the longest calibration took 43 rising edges from the release, and
+the swept residuals ran from -0.53 to +0.46 steps with a mean of -0.037
+steps. A half-step cell drawn the wrong way would move that mean by half a
+step, and the bench allows 0.1. The reset test checks every output bit
+after reset with the clock running, and none was unknown. The comp_sense
+fault fails 876 checks.
+
+The flow script (flow/run.py) takes the RTL through the stock flow on
+sky130hd at 30 % utilisation, with its slow and fast Liberty views as the
+flow's two corners and a hold margin of 0.1 ns, and times the routed block
+with OpenSTA and the flow's extracted parasitics at each corner with a 5 %
+derate. The kit has no view at 1.71 V or 85 C, so the slow view is
+ss, 100 C, 1.60 V and the fast view ff, -40 C, 1.95 V, both outside the
+specification's range. The block is 67.1 um square with 146 cells apart
+from taps and fill. The worst max-type slack at both corners is the 5 ns
+bound on the reset's spread (4.13 ns slow, 4.63 ns fast), and the worst
+clocked setup path, comp to trim, keeps 7.08 ns at slow. Hold keeps 0.80 ns at slow and 0.10 ns at
+fast, which is the margin that the flow repairs to. The GDS gets no DRC or
+LVS of its own, because the flow's LVS fails as installed.

@@ -49,10 +49,11 @@ schematics with estimated wire loads.
      - high
      - One stage 1 operating point, I_lsb tied to stage 1's gm, a range of
        4 sigma, cal_limit flags a search that ends at 0 or 63.
-     - top bench, offset_pre row at ff_cold. The model's yield row is not
-       built yet.
-     - the range holds (design notes, section 3), the model's yield is not
-       built
+     - top bench, offset_pre row at ff_cold. model bench, model_yield row,
+       300 draws at every corner with the offset sigma summed over every
+       chain and comparator device (design notes, section 8).
+     - yes (every draw within 0.29 mV, the largest of 5.1 mV at half the
+       range at ff_cold)
    * - R4
      - Four stacked stages with m near 1 peak by 2.9 to 3.3 dB at the
        high-Rf corners.
@@ -100,14 +101,15 @@ schematics with estimated wire loads.
      - signoff faults check. Since the chain is drawn, the Rf fault draws
        every Rf leg at twice its length (Rf 30 to 50 % higher), and the
        peaking row catches it at ff_cold code 3 (4.2 dB in a scratch run of
-       the ac bench). The tail-via fault is caught by lvs. The DAC fault
-       waits for the model.
-     - the Rf fault is caught, the DAC fault is not built
+       the ac bench). The tail-via fault is caught by lvs. The DAC fault is
+       caught by the model bench's model_yield row, and the logic's
+       comp_sense fault by the logic bench.
+     - yes, every fault is caught in ``signoff run``
    * - R10
      - CI time rests on the top bench holding 120 s at tt.
      - low
      - Budget counts the faults, bench CPU times are listed.
-     - design notes, section 5, and CI's wall time.
+     - design notes, section 7, and CI's wall time.
      - CI's wall time holds (23 and 27 minutes on 8 cores in two runs), the top bench does not
        (336 s at tt on the extracted chain, design notes section 7)
 
@@ -134,8 +136,9 @@ shortest bench that shows it.
        half_step is high and split equally otherwise, which moves the
        threshold by half a step against the rising code.
      - dac bench, row dac_half_step (a shift of -0.4 to -0.6 code steps at
-       every corner). The logic bench, not built yet, must also show the
-       residual centred on zero.
+       every corner). The logic bench shows the residual centred on zero
+       over 167 offsets (mean -0.037 steps, allowed 0.1), and the model
+       bench's 300 calibrations stay within 0.29 mV at every corner.
    * - C2
      - With discharged coupling capacitors at power-up, vcm collapses and a
        calibration started 10 us after the supply trims the wrong offset.

@@ -1,5 +1,5 @@
 # ============================================================================
-# prbs.py   PRBS7 sequence and its ngspice source
+# prbs.py   PRBS sequences and their ngspice sources
 # ============================================================================
 """Write the PRBS7 source that the eye and top benches include.
 
@@ -12,14 +12,23 @@ UNIT = 800e-12
 EDGE = 100e-12  # 0 to 100 %, so 80 ps from 10 to 90 %
 
 
-def prbs7(count, seed=0x7F):
-    """Bits of x^7 + x^6 + 1, first bit first."""
+def sequence(count, order, seed):
+    """Bits of x^order + x^(order - 1) + 1, first bit first."""
+    mask = (1 << order) - 1
     state, bits = seed, []
     for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        bits.append((state >> 6) & 1)
-        state = ((state << 1) | bit) & 0x7F
+        bit = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
+        bits.append((state >> (order - 1)) & 1)
+        state = ((state << 1) | bit) & mask
     return bits
+
+
+def prbs7(count, seed=0x7F):
+    return sequence(count, 7, seed)
+
+
+def prbs15(count, seed=0x7FFF):
+    return sequence(count, 15, seed)
 
 
 def source_text(bits, unit=UNIT, edge=EDGE):
@@ -38,6 +47,11 @@ def source_text(bits, unit=UNIT, edge=EDGE):
     points.append((len(bits) * unit, level[-1]))
     lines = [f"+ {time * 1e12:.1f}p {value:+.1f}" for time, value in points]
     return "\n".join(dict.fromkeys(lines))
+
+
+def source(node, bits, unit=UNIT, edge=EDGE):
+    """A repeating PWL source of +-0.5 V on node, one bit a unit interval."""
+    return f"v{node} {node} 0 pwl(\n" + source_text(bits, unit, edge) + "\n+ ) r=0\n"
 
 
 def main():

@@ -11,6 +11,7 @@ files it includes. It replaces the lines between the two markers below.
 """
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -45,6 +46,33 @@ def netlist_text(label, cells):
     if label == "schematic" and drawn:
         return f"{' and '.join(drawn)} extracted, the rest schematic"
     return "extracted" if label == "layout" else label
+
+
+def run_netlist(build, config, bench, where, label, cells):
+    """What a run simulated: the model, the logic, or the netlist of each block.
+
+    signoff labels every run of a configuration of kind models schematic
+    while one of its cells is, so the run's own cells.spice is read to see
+    whether it holds a drawn cell's extraction.
+    """
+    if bench == "model":
+        return "model, fitted to ocola_chain extracted and the rest schematic"
+    if bench == "logic":
+        return "RTL in Icarus"
+    if bench == "flow":
+        return "routed logic on sky130hd"
+    if label != "schematic":
+        return netlist_text(label, cells)
+
+    # a statistic over samples names its corner, and every sample runs the same deck
+    place = f"{where.split()[0].rstrip(',')} sample 1" if "," in where else where
+    path = Path(build) / config / "spec" / bench / re.sub(r"[ =]", "_", place) / "cells.spice"
+    if not path.is_file():
+        raise ResultsError(f"{path}: no such file")
+    text = path.read_text()
+    drawn = [cell["name"] for cell in cells if cell.get("layout")
+             and re.search(rf"^\* {cell['name']}, extracted", text, re.MULTILINE)]
+    return f"{' and '.join(drawn)} extracted, the rest schematic" if drawn else "schematic"
 
 
 def values_of(path):
@@ -111,7 +139,7 @@ def table(configs=CONFIGS, build=ROOT / "build/signoff"):
             where, value, netlist = worst(row, found)
             count = f", {len(found)} values" if len(found) > 1 else ""
             lines.append(f"| {row['name']} | {limit_text(row)} | {value:.4g} {row.get('unit', '')} | "
-                         f"{where}{count} | {netlist_text(netlist, cells)} | {bench} |")
+                         f"{where}{count} | {run_netlist(build, name, bench, where, netlist, cells)} | {bench} |")
     return lines
 
 

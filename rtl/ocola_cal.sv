@@ -63,7 +63,12 @@ module ocola_cal (
           half_step <= 1'b1;
         end
 
+        // short and half_step are set again, because rst_n is released
+        // without regard to clk and their flops may leave reset an edge
+        // after the state register
         ISOLATE: begin
+          short     <= 1'b1;
+          half_step <= 1'b1;
           if (count == ISOLATE_CYCLES - 1) begin
             state     <= SEARCH;
             count     <= '0;

@@ -4,6 +4,7 @@
 
 import pytest
 
+from ocola import results
 from ocola.results import ResultsError, netlist_text, values_of, worst
 
 MAXIMUM = {"name": "peaking", "max": 1.5}
@@ -60,3 +61,23 @@ def test_netlist_names_the_drawn_cells():
     assert netlist_text("schematic", cells) == "ocola_chain extracted, the rest schematic"
     assert netlist_text("layout", cells) == "extracted"
     assert netlist_text("schematic", cells[:1]) == "schematic"
+
+
+def test_run_netlist_reads_the_run_cells(tmp_path):
+    cells = [{"name": "ocola_chain", "layout": "build/layout/ocola_chain.gds"}, {"name": "ocola_comp"}]
+    drawn = tmp_path / "ocola/spec/ac/tt_code_2"
+    drawn.mkdir(parents=True)
+    (drawn / "cells.spice").write_text("* The cells of bench ac\n* ocola_chain, extracted by Magic\n")
+    plain = tmp_path / "ocola/spec/comparator/tt_sample_1"
+    plain.mkdir(parents=True)
+    (plain / "cells.spice").write_text("* The cells of bench comparator\n* ocola_comp\n")
+    assert results.run_netlist(tmp_path, "ocola", "ac", "tt code=2", "schematic", cells) == \
+        "ocola_chain extracted, the rest schematic"
+    assert results.run_netlist(tmp_path, "ocola", "comparator", "tt, sigma of 30 samples", "schematic",
+                               cells) == "schematic"
+    assert results.run_netlist(tmp_path, "ocola", "model", "tt", "schematic", cells).startswith("model")
+
+
+def test_run_netlist_without_cells_file(tmp_path):
+    with pytest.raises(results.ResultsError):
+        results.run_netlist(tmp_path, "ocola", "ac", "tt code=2", "schematic", [{"name": "ocola_chain", "layout": "x"}])

@@ -1,0 +1,45 @@
+OCOLA model bench, calibration of every offset draw
+* ============================================================================
+* model_cal.sp   Offset draws calibrated by the real logic
+* ============================================================================
+
+.include model.inc
+.include draws.inc
+
+* source at rest, 50 ohm a side
+vref   ref  0  @VCM@
+rsp    ref  inp 50
+rsn    ref  inn 50
+
+nmodel inp inn outp outn comp offset comp_offset d0 d1 d2 d3 d4 d5 half short residual ocola
+
+* 25 MHz clock with 100 ps edges
+vclk   clk  0  pulse(0 @VDD@ 20n 100p 100p 19.9n 40n)
+
+* comparator: evaluates on the falling clock edge while comp_en is high
+abin   [clk rst_n comp] [dclk drst dlevel] bridge_in
+.model bridge_in adc_bridge(in_low=@HALF@ in_high=@HALF@ rise_delay=10p fall_delay=10p)
+aclkb  dclk dclkb inverter
+.model inverter d_inverter(rise_delay=10p fall_delay=10p)
+agate  [dclkb dcomp_en] dstrobe gate
+.model gate d_and(rise_delay=10p fall_delay=10p)
+alatch dlevel dstrobe null null dcomp null latch
+.model latch d_dff(clk_delay=100p set_delay=10p reset_delay=10p)
+
+* calibration logic
+acal   [dclk drst dcomp] [dshort dcomp_en dhalf ddone dlimit dt5 dt4 dt3 dt2 dt1 dt0] ocola_cal
+.model ocola_cal d_cosim simulation="ivlng" sim_args=["@LOGIC@"]
+
+about  [dshort dhalf ddone dlimit dt5 dt4 dt3 dt2 dt1 dt0]
++      [short half done limit d5 d4 d3 d2 d1 d0] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high=@VDD@ out_undef=@HALF@ t_rise=100p t_fall=100p)
+
+.control
+pre_osdi @OSDI@
+set num_threads=1
+save v(residual) v(done) v(limit) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+tran 5n @STOP@ 0 5n
+write model_cal.raw v(residual) v(done) v(limit) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.endc
+
+.end

@@ -86,10 +86,17 @@ last changed a circuit, bench or layout script.
 
 The noise figure is an estimate from .noise with the clock stopped, because
 ngspice has no periodic noise analysis and its devices are silent in a
-transient. The rows of the model, the logic bench and the logic's flow are
-not built yet and stand in `signoff/pending` with every other open part. The
-crossings of the ranges that the locked corners leave out were run once by
-`make crossings`, and their results are in the design notes.
+transient. The model rows come from the Verilog-A model in `model/`, whose
+parameters the model bench fits at each corner from block runs of the
+extracted chain, the DAC and the comparator. Its yield row calibrates 300
+offset draws with the real logic, and its eye row runs PRBS15. The logic
+rows come from the Icarus testbench and reset test of the calibration logic,
+and the flow rows from the stock OpenROAD flow on sky130hd, timed at its slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views with a 5 %
+derate. The crossings of the ranges that the locked corners leave out were
+run once by `make crossings`, and their results are in the design notes.
+The datasheet, `doc/datasheet.rst`, gives every row with its typical figure,
+the curves and the application information.
 
 ## 3. Pins
 
@@ -142,7 +149,13 @@ make test    # pytest, then signoff run on signoff/ocola_chain.toml and signoff/
 designing. `make layout` draws the gain chain into build/layout, `make
 layout-png` redraws its picture doc/ocola_chain_layout.png, `make crossings`
 runs the benches once at the crossings of the ranges, and `make results`
-rewrites the results table above from the last sign-off run. `make gmid`
+rewrites the results table above from the last sign-off run. `make
+datasheet` rewrites the tables and curves of doc/datasheet.rst and the
+pictures in doc/datasheet/ from the same run, and fails if any run, raw file
+or model file is missing. `make logic-bench` runs the calibration logic's
+testbench and reset test into build/logic/bench, `make flow` takes the logic
+through the OpenROAD flow into build/flow, and `make flow-png` redraws its
+picture doc/ocola_cal_layout.png. `make gmid`
 rewrites the gm/ID tables in `gmid/tables` from ngspice sweeps, and `make
 prbs` rewrites the PRBS7 source `benches/prbs7.inc`. Both are generated files,
 committed with their generators, as is the layout picture.
@@ -154,9 +167,11 @@ build machine and tested on its own. `make test` ends with the verdicts of
 both configurations, the amplifier's last. Only
 a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`, and no release is cut while a row
-stands there. The benches also need ngspice 45 with d_cosim, Icarus Verilog
-13 and Python 3 with NumPy and spicelib, and the layout needs Magic with the
-SKY130 kit's device generators, netgen and KLayout. spicelib reads the raw files because
+stands there. The benches also need ngspice 45 with d_cosim and OSDI,
+OpenVAF for the model, Icarus Verilog 13, and Python 3 with NumPy, spicelib
+and matplotlib. The layout needs Magic with the SKY130 kit's device
+generators, netgen and KLayout, and the logic's flow needs OpenROAD, Yosys
+and OpenROAD-flow-scripts in $FLOW_HOME. spicelib reads the raw files because
 it is maintained and refuses a truncated file. The project adds checks of its
 own for garbled axes and values.
 
@@ -166,10 +181,12 @@ own for garbled axes and values.
 |---|---|
 | cells | one SPICE subcircuit a block, and the analog top |
 | rtl | calibration logic and its d_cosim wrapper |
-| benches | ngspice testbenches and their timing plans |
-| ocola | measurements from raw files and the benches' post scripts |
+| model | Verilog-A model of the amplifier |
+| benches | ngspice testbenches and their timing plans, the model bench's decks, the logic's testbenches |
+| flow | OpenROAD flow script, settings and constraints of the calibration logic |
+| ocola | measurements from raw files, the benches' post scripts, the model bench, and the README and datasheet generators |
 | tests | pytest cases, test inputs in `tests/cases`, planted faults in `tests/faults` |
 | gmid | gm/ID tables and their generator |
 | layout | layout scripts of the gain chain and its picture's generator |
 | signoff | sign-off configurations, the locked limits and the open items |
-| doc | design review and design notes |
+| doc | datasheet with its curves, design review and design notes |
