@@ -506,7 +506,8 @@ calibrates each draw with the real logic. Its offset sigma is the Pelgrom sum
 over every device of the chain and the comparator. The table below sets the
 model's pre-trim sigma and its calibrated draws against the top bench's
 mismatch samples. The offset_pre and offset rows hold magnitudes, so the top
-bench's spread is given as the RMS of its samples.
+bench's spread is given as the RMS of its samples. The model and its fit are
+described in the OCOLA design notes, section 8.
 
 .. generated: offset, by python3 -m ocola.datasheet from the sign-off run, do not edit
 
@@ -557,6 +558,12 @@ bench's spread is given as the RMS of its samples.
 The model's figures are from the model bench's runs (draws.csv and summary.txt of each corner). The top bench's figures are the rows offset_pre and offset of the top bench at its mismatch samples (ocola_chain extracted, the rest schematic).
 
 .. end of generated: offset
+
+The model's -3 dB bandwidth is compared with the transistors' at every
+corner and code below. The model_bandwidth row holds code 2.
+
+.. generated: model_bandwidth, by python3 -m ocola.datasheet from the sign-off run, do not edit
+.. end of generated: model_bandwidth
 
 5. Typical curves
 =================
@@ -692,6 +699,13 @@ starts with empty 100 nF capacitors and releases rst_n after 1 ms, and its
 offset is held by the row offset_powerup in section 4.1. A new calibration
 is started by taking rst_n low and releasing it.
 
+rst_n is asynchronous and may be released at any phase of clk. Its release
+reaches every register of the logic within 5 ns in the routed block, and the
+isolate step asserts short and half_step on each of its cycles, so a register
+that leaves reset one edge late still starts the search with the inputs
+isolated. The data path stays connected while rst_n is low, untrimmed, and
+trim holds 32.
+
 7.3 Choice of peaking code
 --------------------------
 
@@ -700,7 +714,10 @@ stability, which hold at every code. A higher code gives more bandwidth, and
 the peaking that it costs is largest at ff_cold, where Rf is high and the
 devices are fast. The table below gives the gain, bandwidth and peaking at
 every code and corner, so that a code can be chosen for the channel ahead of
-the amplifier.
+the amplifier. The peaking and stability rows hold at every code, so any
+code can be used. The code is read directly by the loads and can be changed
+in operation, while a change of code does not call for a new calibration,
+because the shunts carry no DC current.
 
 .. generated: codes, by python3 -m ocola.datasheet from the sign-off run, do not edit
 

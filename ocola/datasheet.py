@@ -248,8 +248,21 @@ def read_summary(path):
 
 def model_corner(folder, corner):
     offsets, trims, residuals = read_draws(Path(folder) / corner / "draws.csv")
-    sigma, _ = read_summary(Path(folder) / corner / "summary.txt")
-    return {"offset": offsets, "trim": trims, "residual": residuals, "sigma": sigma}
+    sigma, entries = read_summary(Path(folder) / corner / "summary.txt")
+    return {"offset": offsets, "trim": trims, "residual": residuals, "sigma": sigma, "summary": entries}
+
+
+def summary_value(model, name, corner):
+    text = model["summary"].get(name)
+    if text is None:
+        raise DatasheetError(f"the model's summary at {corner} has no {name}")
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"the model's summary at {corner} has an unreadable {name} {text!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise DatasheetError(f"the model's summary at {corner} has {name} = {value}")
+    return value
 
 
 # ----------------------------------------------------------------------------
@@ -430,11 +443,25 @@ def offsets(run, model_folder, models):
         f"offset_pre and offset of the {run_text(run, 'ocola', 'top', samples, 'its mismatch samples')}."]
 
 
+def model_bandwidth(model_folder, models):
+    lines = []
+    for corner in CORNERS:
+        for code in CODES:
+            fitted = summary_value(models[corner], f"bw_model_code{code}_ghz", corner)
+            measured = summary_value(models[corner], f"bw_transistors_code{code}_ghz", corner)
+            lines.append([corner, str(code), f"{fitted:.3f}", f"{measured:.3f}",
+                          f"{100 * (fitted - measured) / measured:+.2f}"])
+    header = ["Corner", "Code", "Model (GHz)", "Transistors (GHz)", "Error (%)"]
+    return list_table(header, lines) + [
+        "", "Both bandwidths are taken from the open-circuit source with 50 ohm and 50 fF a side. The "
+        f"transistors' are from the model bench's block run of each corner (ocola_chain extracted, the rest "
+        f"schematic), and the model's from {model_source(None, model_folder)}."]
+
+
 def model_source(run, model_folder):
     folder = Path(model_folder).resolve()
-    inside = run.folder.resolve() / "ocola/spec/model"
-    if folder == inside:
-        return "the model bench's runs (draws.csv and summary.txt of each corner)"
+    if folder.parts[-3:] == ("ocola", "spec", "model"):
+        return "the model bench's runs at each corner (draws.csv and summary.txt)"
     try:
         shown = folder.relative_to(ROOT)
     except ValueError:
@@ -631,7 +658,8 @@ def generate(document, run_path, model_folder):
     images = Path(document).parent / "datasheet"
 
     blocks = {"electrical": electrical(run, pending), "codes": codes(run), "cdr": cdr(run), "cdr_limiting": cdr_limiting(run, model_folder),
-              "offset": offsets(run, model_folder, models)}
+              "offset": offsets(run, model_folder, models),
+              "model_bandwidth": model_bandwidth(model_folder, models)}
     makers = {"gain": lambda path: gain_figure(run, path),
               "eye": lambda path: eye_figure(run, path),
               "noise": lambda path: noise_figure(run, path),

@@ -288,3 +288,17 @@ def test_limiting_levels_refuse_a_one_sided_sweep():
     drive, outp, outn = limiting_sweep()
     with pytest.raises(measure.MeasureError):
         datasheet.limiting_levels(drive[31:], outp[31:], outn[31:])
+
+
+def test_model_bandwidth_error_sign():
+    models = {corner: datasheet.model_corner(MODEL, corner) for corner in datasheet.CORNERS}
+    text = "\n".join(datasheet.model_bandwidth(MODEL, models))
+    assert "- +10.00" in text
+    assert "- -10.00" not in text
+
+
+def test_model_bandwidth_missing_entry():
+    models = {corner: datasheet.model_corner(MODEL, corner) for corner in datasheet.CORNERS}
+    del models["ss_hot"]["summary"]["bw_model_code3_ghz"]
+    with pytest.raises(DatasheetError):
+        datasheet.model_bandwidth(MODEL, models)
