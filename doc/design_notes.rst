@@ -335,6 +335,26 @@ out of reset set them. The isolate state now sets short and half_step on
 every cycle, and the flow bounds the reset's spread over the registers to
 5 ns.
 
+2.25 Logic lost in a folder with capitals
+-----------------------------------------
+
+The first CI run of the model bench, in a temporary folder whose name holds
+capitals, calibrated no draw. ngspice lowers the case of a model's string
+parameters, so d_cosim's path to the compiled logic pointed nowhere, and
+d_cosim only warned and let the transient run without the logic, which hung
+at two corners until the bench's time-out. The decks now name the logic and
+the compiled model relative to the run folder, and the bench fails on that
+warning.
+
+2.26 DC sweep at ff_cold
+------------------------
+
+Under the sign-off's ngspice settings the model bench's DC sweep needed
+gmin stepping at almost every point at ff_cold, and its block runs took
+165 s there against 40 s at the other corners. The sweep now takes 5 mV
+steps in place of 2 mV, which leaves the limiting levels unchanged to
+within the 2 % flatness that the bench asks of the sweep's ends.
+
 3. Budgets not yet met
 ======================
 
@@ -596,7 +616,8 @@ and 50 fF a side, trim 32.
    * - gain, pole pair, zero and real pole of each stage, every code
      - .ac, each stage's output against its input, fitted up to 3 GHz
    * - limiting level of each stage
-     - DC sweep of the gates over +-0.3 V, half the swing at the ends
+     - DC sweep of the gates over +-0.3 V in 5 mV steps, half the swing at
+       the ends
    * - DAC level at code 0, bit steps, half step
      - .op at code 0, with each bit alone and with half_step alone
    * - offset sigma

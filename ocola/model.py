@@ -313,6 +313,9 @@ def ngspice(deck, folder):
     for line in text.splitlines():
         if re.match(r"\s*(error|fatal)\b", line, flags=re.I) or "simulation(s) aborted" in line:
             raise ModelError(f"{deck}: {line.strip()} (see {log})")
+        # d_cosim only warns when the logic did not load, and the run goes on without it
+        if "Unable to open input file" in line or "mismatched XSPICE/co-simulator" in line:
+            raise ModelError(f"{deck}: the logic did not load: {line.strip()} (see {log})")
     return text
 
 
@@ -465,7 +468,7 @@ def main():
     for code in CODES:
         card = dict(parameters_by_code[code], **levels, **dac, vdd=vdd)
         (folder / "model.inc").write_text(model_card(card))
-        fill(templates / "model_ac.sp", folder, "model_ac.sp", dict(values, VCM=1.0, OSDI=folder / "ocola_model.osdi"))
+        fill(templates / "model_ac.sp", folder, "model_ac.sp", dict(values, VCM=1.0))
         ngspice(folder / "model_ac.sp", folder)
         frequency, traces = raw.read(folder / "model_ac.raw", ["h"])
         model_bw = measure.bandwidth_hz(frequency, traces["h"])
@@ -484,7 +487,7 @@ def main():
                   + reset_source(DRAWS, vdd))
     (folder / "draws.inc").write_text(draws_text)
     fill(templates / "model_cal.sp", folder, "model_cal.sp",
-         dict(values, VCM=1.0, OSDI=folder / "ocola_model.osdi", LOGIC=folder / "ocola_cal",
+         dict(values, VCM=1.0,
               STOP=f"{DRAWS * period:.6e}"))
     ngspice(folder / "model_cal.sp", folder)
     bits = [f"v(d{bit})" for bit in range(5, -1, -1)]
@@ -506,7 +509,7 @@ def main():
     (folder / "prbs15.inc").write_text(prbs.source("prbs", prbs.prbs15(PRBS15_BITS)))
     stop = (PRBS15_BITS + 20) * UNIT
     fill(templates / "model_eye.sp", folder, "model_eye.sp",
-         dict(values, VCM=1.0, OSDI=folder / "ocola_model.osdi", STOP=f"{stop:.6e}"))
+         dict(values, VCM=1.0, STOP=f"{stop:.6e}"))
     ngspice(folder / "model_eye.sp", folder)
     time, traces = raw.read(folder / "model_eye.raw", ["v(outp)", "v(outn)"])
     output = traces["v(outp)"].real - traces["v(outn)"].real

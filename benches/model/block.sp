@@ -36,7 +36,7 @@ vpeak1 peak1 0 {vdd*floor(code/2)}
 set num_threads=1
 
 * limiting
-dc vsp -0.3 0.3 0.002
+dc vsp -0.3 0.3 0.005
 let gates  = v(xdut.gp) - v(xdut.gn)
 let stage1 = v(xdut.injp) - v(xdut.injn)
 let stage2 = v(xdut.xchain.mid2p) - v(xdut.xchain.mid2n)

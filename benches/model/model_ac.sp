@@ -17,7 +17,7 @@ vhigh  high 0  @VDD@
 nmodel inp inn outp outn comp low low low low low low low high low low residual ocola
 
 .control
-pre_osdi @OSDI@
+pre_osdi ocola_model.osdi
 set num_threads=1
 ac dec 40 1e6 2e10
 let h = (v(outp) - v(outn)) / (v(sp) - v(sn))

@@ -26,16 +26,17 @@ agate  [dclkb dcomp_en] dstrobe gate
 alatch dlevel dstrobe null null dcomp null latch
 .model latch d_dff(clk_delay=100p set_delay=10p reset_delay=10p)
 
-* calibration logic
+* calibration logic, compiled into the run folder. The path is relative,
+* because ngspice lowers the case of a model's string parameters.
 acal   [dclk drst dcomp] [dshort dcomp_en dhalf ddone dlimit dt5 dt4 dt3 dt2 dt1 dt0] ocola_cal
-.model ocola_cal d_cosim simulation="ivlng" sim_args=["@LOGIC@"]
+.model ocola_cal d_cosim simulation="ivlng" sim_args=["ocola_cal"]
 
 about  [dshort dhalf ddone dlimit dt5 dt4 dt3 dt2 dt1 dt0]
 +      [short half done limit d5 d4 d3 d2 d1 d0] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high=@VDD@ out_undef=@HALF@ t_rise=100p t_fall=100p)
 
 .control
-pre_osdi @OSDI@
+pre_osdi ocola_model.osdi
 set num_threads=1
 save v(residual) v(done) v(limit) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 tran 5n @STOP@ 0 5n

@@ -18,7 +18,7 @@ vhigh  high 0  @VDD@
 nmodel inp inn outp outn comp low low low low low low low high low low residual ocola
 
 .control
-pre_osdi @OSDI@
+pre_osdi ocola_model.osdi
 set num_threads=1
 save v(outp) v(outn)
 tran 10p @STOP@ 0 10p
