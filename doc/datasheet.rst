@@ -237,7 +237,9 @@ The IP is specified over the conditions below.
 4.1 Characteristics over the corners
 ------------------------------------
 
-Every figure is from one sign-off run at the corners below. The corners cross
+Every figure is from one sign-off run at the corners below, the CI run of a
+clean clone at the commit that last changed a circuit, bench, model or
+layout script. The corners cross
 poly resistance against the transistors because Rf sets each load. ss_hot
 has low Rf and gives the least bandwidth and the most noise, ff_cold has high
 Rf and the fastest devices and gives the most peaking, and ss_cold holds the
@@ -555,7 +557,7 @@ described in the OCOLA design notes, section 8.
      - 0.21
      - 100.0 (300)
 
-The model's figures are from the model bench's runs (draws.csv and summary.txt of each corner). The top bench's figures are the rows offset_pre and offset of the top bench at its mismatch samples (ocola_chain extracted, the rest schematic).
+The model's figures are from the model bench's runs at each corner (draws.csv and summary.txt). The top bench's figures are the rows offset_pre and offset of the top bench at its mismatch samples (ocola_chain extracted, the rest schematic).
 
 .. end of generated: offset
 
@@ -563,6 +565,98 @@ The model's -3 dB bandwidth is compared with the transistors' at every
 corner and code below. The model_bandwidth row holds code 2.
 
 .. generated: model_bandwidth, by python3 -m ocola.datasheet from the sign-off run, do not edit
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Model (GHz)
+     - Transistors (GHz)
+     - Error (%)
+   * - tt
+     - 0
+     - 1.435
+     - 1.408
+     - +1.95
+   * - tt
+     - 1
+     - 1.504
+     - 1.475
+     - +1.95
+   * - tt
+     - 2
+     - 1.588
+     - 1.559
+     - +1.88
+   * - tt
+     - 3
+     - 1.693
+     - 1.665
+     - +1.70
+   * - ss_hot
+     - 0
+     - 0.995
+     - 0.974
+     - +2.09
+   * - ss_hot
+     - 1
+     - 1.015
+     - 0.995
+     - +1.99
+   * - ss_hot
+     - 2
+     - 1.038
+     - 1.018
+     - +1.92
+   * - ss_hot
+     - 3
+     - 1.065
+     - 1.047
+     - +1.65
+   * - ss_cold
+     - 0
+     - 1.407
+     - 1.400
+     - +0.54
+   * - ss_cold
+     - 1
+     - 1.478
+     - 1.473
+     - +0.31
+   * - ss_cold
+     - 2
+     - 1.566
+     - 1.565
+     - +0.07
+   * - ss_cold
+     - 3
+     - 1.674
+     - 1.676
+     - -0.14
+   * - ff_cold
+     - 0
+     - 2.449
+     - 2.415
+     - +1.43
+   * - ff_cold
+     - 1
+     - 2.594
+     - 2.575
+     - +0.71
+   * - ff_cold
+     - 2
+     - 2.772
+     - 2.758
+     - +0.54
+   * - ff_cold
+     - 3
+     - 2.993
+     - 2.963
+     - +1.00
+
+Both bandwidths are taken from the open-circuit source with 50 ohm and 50 fF a side. The transistors' are from the model bench's block run of each corner (ocola_chain extracted, the rest schematic), and the model's from the model bench's runs at each corner (draws.csv and summary.txt).
+
 .. end of generated: model_bandwidth
 
 5. Typical curves
@@ -610,7 +704,7 @@ and for the model's draws.
 .. figure:: datasheet/offset_histogram.png
    :width: 640px
 
-   Magnitude of the input-referred offset before and after trim, pooled over tt, ss_hot, ss_cold and ff_cold. Samples from the rows offset_pre and offset of the top bench at 32 mismatch samples (ocola_chain extracted, the rest schematic). Model draws from the model bench's runs (draws.csv and summary.txt of each corner). The half-normal takes the RMS of the four corners' model sigma.
+   Magnitude of the input-referred offset before and after trim, pooled over tt, ss_hot, ss_cold and ff_cold. Samples from the rows offset_pre and offset of the top bench at 32 mismatch samples (ocola_chain extracted, the rest schematic). Model draws from the model bench's runs at each corner (draws.csv and summary.txt). The half-normal takes the RMS of the four corners' model sigma.
 
 .. end of generated: figure_offset_histogram
 

@@ -352,8 +352,9 @@ warning.
 Under the sign-off's ngspice settings the model bench's DC sweep needed
 gmin stepping at almost every point at ff_cold, and its block runs took
 165 s there against 40 s at the other corners. The sweep now takes 5 mV
-steps in place of 2 mV, which leaves the limiting levels unchanged to
-within the 2 % flatness that the bench asks of the sweep's ends.
+steps in place of 2 mV, which leaves every printed figure of the model
+bench unchanged at tt and ff_cold, and the block runs at ff_cold take 73 s
+in CI.
 
 3. Budgets not yet met
 ======================
@@ -524,7 +525,7 @@ does not move).
 The table below gives the ngspice CPU time of each bench's deck at tt, from
 the decks that the CI run below wrote, run again on one thread each, four at
 a time, on this machine. The command benches give the wall time of their run
-in the sign-off run of the model's commit, where every core was busy. Benches with a code give code 2, and the dac and
+in the CI run at commit 65714f7, where every core was busy. Benches with a code give code 2, and the dac and
 comparator benches one mismatch sample. Every deck but the comparator's
 holds the extracted chain, which has 552 devices.
 
@@ -565,8 +566,8 @@ holds the extracted chain, which has 552 devices.
      - 7.1
      - 4
    * - model (command, wall time)
-     - 142, of which 40 for the block runs, 28 for the 300 calibrations and
-       74 for the PRBS15 eye
+     - 120, of which 18 for the block runs, 31 for the 300 calibrations and
+       71 for the PRBS15 eye (171 at ff_cold, whose block runs take 73)
      - 4, and 4 more for the DAC fault
    * - logic (command, wall time)
      - 0.8
@@ -580,9 +581,13 @@ for the extraction, and its tail-via fault 6 s. CI on a clean clone with an
 empty HOME and the shared folder beside it took 23 minutes of wall
 time on 8 cores and 166 CPU minutes at commit 52529c8, of which the
 amplifier's spec check took 1343 s, and 27 minutes, 199 CPU minutes and
-1599 s at commit f816f39, which changed no circuit. The top bench is almost three
-times its budget of 120 s, because the extracted chain holds 552 devices
-against some 40 instances of the schematic, and its 36 runs set CI's time.
+1599 s at commit f816f39, which changed no circuit. With the model, logic
+and flow benches and their faults, CI took 33 minutes of wall time at
+commit 65714f7, of which the amplifier's spec check took 1642 s and its
+faults 279 s, so it is now 3 minutes over its aim of 30. The top bench is
+almost three times its budget of 120 s, because the extracted chain holds
+552 devices against some 40 instances of the schematic, and its 36 runs set
+CI's time.
 
 8. Behavioural model
 ====================
@@ -636,8 +641,8 @@ each draw is calibrated after its own reset in one transient of 576 us. The
 residual is read after the release, and the yield counts residuals of
 1.0 mV or less.
 
-The table below gives the model bench's figures of the sign-off run at the
-working-tree commit that the README's table names. The transistors'
+The table below gives the model bench's figures of the CI run at commit
+65714f7, the run behind the README's table. The transistors'
 bandwidth is taken from the open-circuit source, so it includes the input
 network and is lower than the ac bench's from the pins.
 
