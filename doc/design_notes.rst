@@ -584,7 +584,9 @@ amplifier's spec check took 1343 s, and 27 minutes, 199 CPU minutes and
 1599 s at commit f816f39, which changed no circuit. With the model, logic
 and flow benches and their faults, CI took 33 minutes of wall time at
 commit 65714f7, of which the amplifier's spec check took 1642 s and its
-faults 279 s, so it is now 3 minutes over its aim of 30. The top bench is
+faults 279 s, and 26 minutes at commit c3b9daf, which changed only
+documents, with 1301 s and 258 s. The aim of 30 minutes is therefore met
+in one run and missed by 3 minutes in the other. The top bench is
 almost three times its budget of 120 s, because the extracted chain holds
 552 devices against some 40 instances of the schematic, and its 36 runs set
 CI's time.
