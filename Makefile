@@ -12,7 +12,7 @@ CORNER  ?= tt
 # posts of the sign-off runs find the project's Python first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup logic model prbs gmid top sim crossings pytest test signoff results datasheet lock clean
+.PHONY: all setup logic model logic-bench prbs gmid top sim crossings pytest test signoff results datasheet lock clean
 
 all: setup
 
@@ -86,7 +86,7 @@ crossings: setup layout
 # Calibration logic through the OpenROAD flow
 # ----------------------------------------------------------------------------
 
-.PHONY: logic-bench flow flow-png
+.PHONY: flow flow-png
 
 FLOW_GDS := build/flow/results/sky130hd/ocola_cal/base/6_final.gds
 

@@ -177,7 +177,7 @@ def limiting_levels(drive, outp, outn):
 
 def trim_codes(traces, threshold):
     """Trim code from the bits d5 to d0, each saved as a voltage."""
-    return sum((np.real(traces[f"v(d{bit})"]) > threshold).astype(int) << bit for bit in range(6))
+    return measure.trim_code([np.real(traces[f"v(d{bit})"]) for bit in range(6)], threshold)
 
 
 def worst_at_tt(row, found):

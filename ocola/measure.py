@@ -88,6 +88,17 @@ def sample_bits(time, signal, unit, start, count, phase):
     return (np.interp(moments, time, signal) > 0).astype(int)
 
 
+def trim_code(levels, threshold):
+    """Code of the six trim bits from their voltages, bit 0 first.
+
+    Each level may be one value or an array of samples, and the code has the
+    same shape.
+    """
+    if len(levels) != 6:
+        raise MeasureError(f"{len(levels)} trim bits, not 6")
+    return sum((np.asarray(level) > threshold).astype(int) << bit for bit, level in enumerate(levels))
+
+
 def bit_errors(received, sent, latency_range):
     """Errors of the received bits against the sent ones at the best latency.
 

@@ -21,7 +21,6 @@ from ocola import measure, prbs, raw
 
 STAGES = ("stage1", "stage2", "stage3", "stage4")
 CODES = (0, 1, 2, 3)
-UNIT = 800e-12
 FIT_MAX_HZ = 3e9
 DRAWS = 300
 SEED = 130
@@ -332,20 +331,21 @@ def comparator_charge(path, vdd):
     The window runs from the falling clock to the moment the latch outputs,
     still together, reach half the supply.
     """
-    names = ["time", "v(xcmp.x)"] + [f"@m.xcmp.{device}.msky130_fd_pr__{kind}[gm]" for device, kind in
-                                     (("xin1", "nfet_01v8_lvt"), ("xln1", "nfet_01v8"), ("xlp1", "pfet_01v8"))]
-    time, traces = raw.read(path, names[1:])
+    gm = {device: f"@m.xcmp.{device}.msky130_fd_pr__{kind}[gm]" for device, kind in
+          (("xin1", "nfet_01v8_lvt"), ("xln1", "nfet_01v8"), ("xlp1", "pfet_01v8"))}
+    time, traces = raw.read(path, ["v(xcmp.x)"] + list(gm.values()))
     start = 5e-9
     after = time > start + 1e-10
     below = np.nonzero(after & (traces["v(xcmp.x)"].real < vdd / 2))[0]
     if not len(below):
         raise ModelError(f"{path}: the latch outputs never fall to half the supply")
     window = (time >= start) & (np.arange(len(time)) <= below[0])
-    charge = {name.split(".")[2]: np.trapezoid(traces[name].real[window], time[window]) for name in names[2:]}
+    charge = {device: np.trapezoid(traces[name].real[window], time[window]) for device, name in gm.items()}
     if charge["xin1"] <= 0:
         raise ModelError(f"{path}: the input pair carries no charge")
-    return {"xln1": charge["xln1"] / charge["xin1"], "xln2": charge["xln1"] / charge["xin1"],
-            "xlp1": charge["xlp1"] / charge["xin1"], "xlp2": charge["xlp1"] / charge["xin1"]}
+
+    # the latch is symmetric, so each device's twin takes its ratio
+    return {f"{device}{side}": charge[f"{device}1"] / charge["xin1"] for device in ("xln", "xlp") for side in "12"}
 
 
 def device_prints():
@@ -464,10 +464,10 @@ def main():
     offset_sigma = math.sqrt(chain_sigma ** 2 + (comparator_sigma / chain_gain) ** 2)
 
     # model at every code
+    cards = {code: dict(parameters_by_code[code], **levels, **dac, vdd=vdd) for code in CODES}
     model_errors = {}
     for code in CODES:
-        card = dict(parameters_by_code[code], **levels, **dac, vdd=vdd)
-        (folder / "model.inc").write_text(model_card(card))
+        (folder / "model.inc").write_text(model_card(cards[code]))
         fill(templates / "model_ac.sp", folder, "model_ac.sp", dict(values, VCM=1.0))
         ngspice(folder / "model_ac.sp", folder)
         frequency, traces = raw.read(folder / "model_ac.raw", ["h"])
@@ -477,8 +477,7 @@ def main():
         summary[f"bw_transistors_code{code}_ghz"] = transistor_bw[code] / 1e9
 
     # calibration of every draw, at the default code
-    card = dict(parameters_by_code[2], **levels, **dac, vdd=vdd)
-    (folder / "model.inc").write_text(model_card(card))
+    (folder / "model.inc").write_text(model_card(cards[2]))
     offsets, comparator_offsets = draw_offsets(chain, comparator)
     period = DRAW_CYCLES * CYCLE
     starts = np.arange(DRAWS) * period
@@ -490,13 +489,12 @@ def main():
          dict(values, VCM=1.0,
               STOP=f"{DRAWS * period:.6e}"))
     ngspice(folder / "model_cal.sp", folder)
-    bits = [f"v(d{bit})" for bit in range(5, -1, -1)]
+    bits = [f"v(d{bit})" for bit in range(6)]
     time, traces = raw.read(folder / "model_cal.raw", ["v(residual)", "v(done)"] + bits)
     ends = starts + period - 5e-9
     done = np.interp(ends, time, traces["v(done)"].real) > vdd / 2
     residual = np.interp(ends, time, traces["v(residual)"].real)
-    trims = sum((np.interp(ends, time, traces[name].real) > vdd / 2).astype(int) << (5 - index)
-                for index, name in enumerate(bits))
+    trims = measure.trim_code([np.interp(ends, time, traces[name].real) for name in bits], vdd / 2)
     if not np.all(done):
         raise ModelError(f"{np.count_nonzero(~done)} of {DRAWS} calibrations did not finish")
     within = np.abs(residual) <= LIMIT_MV * 1e-3
@@ -507,13 +505,13 @@ def main():
 
     # PRBS15 eye at the default code, trim 32
     (folder / "prbs15.inc").write_text(prbs.source("prbs", prbs.prbs15(PRBS15_BITS)))
-    stop = (PRBS15_BITS + 20) * UNIT
+    stop = (PRBS15_BITS + 20) * prbs.UNIT
     fill(templates / "model_eye.sp", folder, "model_eye.sp",
          dict(values, VCM=1.0, STOP=f"{stop:.6e}"))
     ngspice(folder / "model_eye.sp", folder)
     time, traces = raw.read(folder / "model_eye.raw", ["v(outp)", "v(outn)"])
     output = traces["v(outp)"].real - traces["v(outn)"].real
-    eye, _ = measure.eye_opening_ui(time, output, UNIT, 20 * UNIT, time[-1])
+    eye, _ = measure.eye_opening_ui(time, output, prbs.UNIT, 20 * prbs.UNIT, time[-1])
 
     # summary for the datasheet
     summary.update({
@@ -527,7 +525,7 @@ def main():
         "worst_residual_mv": float(np.max(np.abs(residual))) * 1e3,
         "limited_draws": int(np.count_nonzero((trims == 0) | (trims == 63))),
     })
-    for key, value in card.items():
+    for key, value in cards[2].items():
         summary[f"param_{key}"] = value
     with open(folder / "summary.txt", "w") as handle:
         for key, value in summary.items():

@@ -146,7 +146,7 @@ def top(folder):
     # calibration trace, sampled at every rising clock edge
     edges, direction = measure.crossings(time, traces["v(clk)"], high)
     edges = edges[(direction > 0) & (edges > values["t_rst"]) & (edges < values["t_post"])]
-    code_trace = sum((np.interp(edges + 1e-9, time, traces[f"v(d{bit})"]) > high).astype(int) << bit for bit in range(6))
+    code_trace = measure.trim_code([np.interp(edges + 1e-9, time, traces[f"v(d{bit})"]) for bit in range(6)], high)
     comp_trace = np.interp(edges - 1e-9, time, traces["v(comp)"]) > high
     short_trace = np.interp(edges + 1e-9, time, traces["v(short)"]) > high
     print("calibration trace: cycle, trim after the edge, comparator before it, short")
@@ -187,7 +187,7 @@ def powerup(folder):
     offset = offset_from_ramps(time, output, pins, ramps(values, "post"))
     done = first_rise(time, traces["v(adone)"], high, "cal_done")
     vcm = traces["v(xdut.vcm)"]
-    code = sum(int(traces[f"v(d{bit})"][-1] > high) << bit for bit in range(6))
+    code = measure.trim_code([traces[f"v(d{bit})"][-1] for bit in range(6)], high)
     show("vcm_error_at_release_mv", (np.interp(values["t_rst"], time, vcm) - vcm[-1]) * 1e3)
     show("trim", code)
     show("cal_cycles", (done - values["t_rst"]) / values["t_clk"])

@@ -186,3 +186,17 @@ def test_flicker_noise():
 def test_noise_outside_the_sweep():
     with pytest.raises(measure.MeasureError, match="does not span"):
         measure.integrated_noise(NOISE_FREQUENCY[60:], np.ones(191), 1e6, 1e9)
+
+
+def test_trim_code_bit_order():
+    # bit 0 high alone is code 1, bit 5 high alone is code 32
+    low, high = 0.0, 1.8
+    assert measure.trim_code([high, low, low, low, low, low], 0.9) == 1
+    assert measure.trim_code([low, low, low, low, low, high], 0.9) == 32
+    samples = [np.array([high, low])] + [np.array([low, high])] * 5
+    assert list(measure.trim_code(samples, 0.9)) == [1, 62]
+
+
+def test_trim_code_needs_six_bits():
+    with pytest.raises(measure.MeasureError):
+        measure.trim_code([1.8] * 5, 0.9)

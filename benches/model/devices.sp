@@ -15,24 +15,7 @@ OCOLA model bench, operating point of every matched device
 .include @ROOT@/cells/ocola_bias.spice
 .include @ROOT@/cells/ocola.spice
 .include @ROOT@/benches/tied.inc
-
-.param code=2
-
-vdd    vdd  0  {vdd}
-vss    vss  0  0
-iref   vdd  ibias  50u
-
-bcm    cm   0   v = (v(inp) + v(inn)) / 2
-vsp    sp   cm  dc 0
-esn    sn   cm  sp cm -1
-rsp    sp   inp 50
-rsn    sn   inn 50
-
-xdut   inp inn outp outn ibias clk peak0 peak1 short comp_en
-+      d0 d1 d2 d3 d4 d5 half comp vdd vss ocola
-
-vpeak0 peak0 0 {vdd*(code-2*floor(code/2))}
-vpeak1 peak1 0 {vdd*floor(code/2)}
+.include @ROOT@/benches/model/fixture.inc
 
 * A second comparator, both inputs on one node, evaluates from 5 ns
 vcen2  en2  0  {vdd}
