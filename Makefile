@@ -61,12 +61,12 @@ gmid: $(VENV)/.done
 # ----------------------------------------------------------------------------
 
 # the main job: whole circuit with its logic at typical
-top: setup
+top: setup layout
 	signoff sim $(CONFIG) top --corner tt --samples 0
 	@cat build/signoff/ocola.sim.top/spec/top/tt/post.log
 
 # one bench at one corner while designing, e.g. make sim BENCH=eye CORNER=ss_hot
-sim: setup
+sim: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the crossings of the ranges that the locked corners leave out, run once
@@ -106,14 +106,19 @@ flow-png: flow
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/ocola_chain.gds
+# every layout that a configuration names
+LAYOUTS := $(sort $(shell grep -ho 'build/layout/[a-z_0-9]*\.gds' signoff/*.toml))
+
+layout: $(LAYOUTS)
+
+build/layout/ocola_chain.gds: layout/ocola_load.tcl
 
 # Magic exits 0 when its script fails, so the rule asks for a fresh GDS
-build/layout/ocola_chain.gds: $(wildcard layout/*.tcl) cells/ocola_chain.spice
+build/layout/%.gds: layout/%.tcl layout/draw.tcl cells/%.spice
 	mkdir -p build/layout
 	rm -f $@
-	$(MAGIC) layout/ocola_chain.tcl < /dev/null > build/layout/magic.log 2>&1
-	@grep -E '^ocola_chain|rror' build/layout/magic.log || true
+	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@grep -E '^$*|rror' build/layout/$*.log || true
 	test -s $@
 
 layout-png: doc/ocola_chain_layout.png
