@@ -1,6 +1,6 @@
 OCOLA small-signal testbench
 * ============================================================================
-* ac.sp   Gain, bandwidth and peaking from the pins
+* ac.sp   Gain and peaking from the pins, bandwidth from the source
 * ============================================================================
 
 .include ../cells/ocola.spice
@@ -13,7 +13,8 @@ vsn    sn  0  dc 0 ac -0.5
 .control
 ac dec 100 1e6 3e10
 let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-write ac.raw h
+let hs = (v(outp) - v(outn)) / (v(sp) - v(sn))
+write ac.raw h hs
 .endc
 
 .end

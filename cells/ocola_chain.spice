@@ -65,24 +65,26 @@ xbn   outn  pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4 l=0.5 m={bleed} mult={
 * 120 ohm at w = 2.85 um, 400 ohm at 0.69 um) sets a floor under one leg.
 
 .subckt ocola_load1 out peak0 peak1 vdd vss
-* 2.8 uA/um, Vgs 0.77 V at ss_cold; five 2.85 um legs, 47 ohm at tt and
-* code 2, so gm Rf stays near 0.4 and Rf adds little noise at the input
+* five wide legs, 47 ohm at tt
+* gm Rf stays near 0.4, so Rf adds little noise at the input. The load runs
+* at 2.8 uA/um, which keeps its Vgs at 0.77 V at ss_cold.
 xl    out   peak0 peak1 vdd vss ocola_load nf=20 l=0.5 rw=2.85 rl=1.0  rm=5 sw=6
 .ends ocola_load1
 
 .subckt ocola_load2 out peak0 peak1 vdd vss
-* 5.9 uA/um; three 0.69 um legs, 0.31 kohm at code 2, gm Rf of 1.4
-xl    out   peak0 peak1 vdd vss ocola_load nf=6  l=0.5 rw=0.69 rl=1.0  rm=3 sw=0.75
+* three legs of 0.93 kohm at tt
+* The legs were shortened from 1.0 um, because stage 2 peaked 0.81 dB at
+* ff_cold code 3 once the mended input switches stopped hiding it.
+xl    out   peak0 peak1 vdd vss ocola_load nf=6  l=0.5 rw=0.69 rl=0.85 rm=3 sw=0.75
 .ends ocola_load2
 
 .subckt ocola_load3 out peak0 peak1 vdd vss
-* 3.5 uA/um; three short 0.69 um legs, 0.26 kohm, gm Rf of 1.1
-xl    out   peak0 peak1 vdd vss ocola_load nf=8  l=0.5 rw=0.69 rl=0.61 rm=3 sw=0.5
+* three legs of 0.77 kohm at tt, the shortest that Magic draws clean
+xl    out   peak0 peak1 vdd vss ocola_load nf=8  l=0.5 rw=0.69 rl=0.51 rm=3 sw=0.5
 .ends ocola_load3
 
 .subckt ocola_load4 out peak0 peak1 vdd vss
-* 6.8 uA/um; one wide leg of the shortest length that Magic draws clean,
-* because stage 4 peaked most at ff_cold
+* one wide leg of the shortest length that Magic draws clean
 xl    out   peak0 peak1 vdd vss ocola_load nf=6  l=0.5 rw=2.85 rl=0.51 rm=1 sw=2
 .ends ocola_load4
 
@@ -90,30 +92,30 @@ xl    out   peak0 peak1 vdd vss ocola_load nf=6  l=0.5 rw=2.85 rl=0.51 rm=1 sw=2
 * Gain chain
 * ----------------------------------------------------------------------------
 * Every stage keeps Vgs(load) + Vgs(next pair) below vdd - 150 mV at ss_cold.
-* Tails are counted in units of 20 uA and include the loss from the tail's
+* Tails are counted in units of 160 uA and include the loss from the tail's
 * own low Vds. Wire loads come from the extracted layout.
 
 .subckt ocola_chain gp gn outp outn injp injn nb pb peak0 peak1 vdd vss
 
 * stage 1
-* pair gm/ID 15, gm 22 mS at tt, wide for noise; the load keeps 37 % of
-* its side, which gives a gain of 2 against stage 2's noise
+* The pair is wide for noise, with gm 22 mS at gm/ID 15 at tt. Its load keeps
+* 37 % of the side current, which gives a gain of 2 against stage 2's noise.
 xs1   gp    gn    injp  injn  nb pb vdd vss ocola_stage
 +     pnf=20  pl=0.25
 * 3.0 mA at tt
 +     tail=19
-* 0.97 mA a side, the load keeps 0.57 mA of 1.54 mA with the DAC's 118 uA
+* bleeds of 0.97 mA a side, so the load keeps 0.57 mA of 1.54 mA
 +     bleed=14
 xl1p  injp  peak0 peak1 vdd vss ocola_load1
 xl1n  injn  peak0 peak1 vdd vss ocola_load1
 
 * stage 2
-* pair gm 19 mS at tt, its noise still counts at the input
+* pair gm 19 mS at tt, sized for its share of the input noise
 xs2   injp  injn  mid2p mid2n nb pb vdd vss ocola_stage
 +     pnf=12  pl=0.18
 * 2.5 mA at tt
 +     tail=16
-* 0.84 mA a side, the load keeps 0.36 mA
+* bleeds of 0.84 mA a side, load 0.36 mA
 +     bleed=12
 xl2p  mid2p peak0 peak1 vdd vss ocola_load2
 xl2n  mid2n peak0 peak1 vdd vss ocola_load2
@@ -124,7 +126,7 @@ xs3   mid2p mid2n mid3p mid3n nb pb vdd vss ocola_stage
 +     pnf=12  pl=0.15
 * 2.3 mA at tt
 +     tail=15
-* 0.83 mA a side, the load keeps 0.28 mA
+* bleeds of 0.83 mA a side, load 0.28 mA
 +     bleed=12
 xl3p  mid3p peak0 peak1 vdd vss ocola_load3
 xl3n  mid3n peak0 peak1 vdd vss ocola_load3
@@ -135,7 +137,7 @@ xs4   mid3p mid3n outp  outn  nb pb vdd vss ocola_stage
 +     pnf=8   pl=0.15
 * 2.6 mA at tt
 +     tail=17
-* 0.84 mA a side, the load keeps 0.41 mA
+* bleeds of 0.84 mA a side, load 0.41 mA
 +     bleed=12
 xl4p  outp  peak0 peak1 vdd vss ocola_load4
 xl4n  outn  peak0 peak1 vdd vss ocola_load4

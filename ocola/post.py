@@ -70,11 +70,17 @@ def differential(traces, positive, negative):
 # ----------------------------------------------------------------------------
 
 def ac(folder):
-    frequency, traces = raw.read(folder / "ac.raw", ["h"])
-    response = traces["h"]
-    show("gain_db", measure.gain_db(frequency, response))
-    show("bw_ghz", measure.bandwidth_hz(frequency, response) / 1e9)
-    show("peaking_db", measure.peaking_db(frequency, response))
+    """Gain and peaking from the pins, bandwidth from the open-circuit source.
+
+    The pin pole would hide the chain's own peaking from the source, while
+    the eye and noise rows see the source, so the bandwidth does too.
+    """
+    frequency, traces = raw.read(folder / "ac.raw", ["h", "hs"])
+    pins, source = traces["h"], traces["hs"]
+    show("gain_db", measure.gain_db(frequency, pins))
+    show("bw_ghz", measure.bandwidth_hz(frequency, source) / 1e9)
+    show("bw_pins_ghz", measure.bandwidth_hz(frequency, pins) / 1e9)
+    show("peaking_db", measure.peaking_db(frequency, pins))
 
 
 def stability(folder):
@@ -132,6 +138,7 @@ def first_rise(time, signal, high, what):
 
 
 def top(folder):
+    """Print the top bench's figures, and return its offsets before and after trim, V."""
     names = ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(clk)", "v(adone)", "v(short)",
              *(f"v(d{bit})" for bit in range(5, -1, -1)), "v(comp)"]
     time, traces = raw.read(folder / "top.raw", names)
@@ -158,8 +165,9 @@ def top(folder):
     opening, phase = measure.eye_opening_ui(time, output, UNIT, data_start, time[-1])
     count = int((time[-1] - data_start) / UNIT) - 2
     received = measure.sample_bits(time, output, UNIT, data_start, count, phase)
-    # the output lags the source by a few unit intervals
-    base = int(np.floor(data_start / UNIT)) % PERIOD + PERIOD
+    # The PRBS is in phase with t_data, and the output lags it by a few
+    # unit intervals.
+    base = int(np.floor((data_start - values["t_data"]) / UNIT + 1e-6)) % PERIOD + PERIOD
     sent = prbs7(base + count + 1)
     errors, latency = measure.bit_errors(received, sent, range(base - 16, base + 1))
 
@@ -173,6 +181,7 @@ def top(folder):
     show("bits_compared", count)
     show("delay_ui", base - latency)
     show("bit_errors", errors)
+    return {"offset_pre": pre, "offset": post}
 
 
 def powerup(folder):
