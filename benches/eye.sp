@@ -15,7 +15,7 @@ bsn    sn  0  v = -0.01*v(prbs)*v(den)
 
 .control
 save v(outp) v(outn)
-tran 5p 230n
+tran 400p 230n
 write eye.raw v(outp) v(outn)
 .endc
 

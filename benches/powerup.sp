@@ -5,7 +5,6 @@ OCOLA power-up testbench
 
 .include ../cells/ocola.spice
 .include fixture.inc
-.include prbs7.inc
 .include powerup_plan.inc
 .include logic.inc
 
@@ -20,12 +19,11 @@ vclkr  clkr  0 pulse(0 {vdd} {t_clk_on} 100p 100p {t_clk/2-100p} {t_clk})
 vclkw  clkw  0 pwl(0 0 {t_clk_on-10n} 0 {t_clk_on-9n} 1 {t_clk_off} 1 {t_clk_off+1n} 0)
 bclk   clk   0 v = v(clkr)*v(clkw)
 
-* data during calibration, then a ramp up and down
+* quiet calibration, then a ramp up and down
 vramp  ramp 0 pwl(0 0 {t_post} 0 {t_post_up} {-ramp_post} {t_post_down} {ramp_post} {t_post_end} {-ramp_post} {t_stop} 0)
-vden   den  0 pwl(0 0 {t_rst} 0 {t_rst+100p} 1 {t_post} 1 {t_post+100p} 0)
 
-bsp    sp  0  v = 0.5*(v(ramp) + data_amp*v(den)*v(prbs))
-bsn    sn  0  v = -0.5*(v(ramp) + data_amp*v(den)*v(prbs))
+bsp    sp  0  v = 0.5*v(ramp)
+bsn    sn  0  v = -0.5*v(ramp)
 
 .csparam t_stop={t_stop}
 

@@ -15,5 +15,3 @@
 .param t_post_end={t_post+680n}
 .param t_stop={t_post+760n}
 .param ramp_post=10m
-.param data_amp=20m
-.param prbs_delay={t_rst}

@@ -1,6 +1,6 @@
 OCOLA whole-circuit testbench
 * ============================================================================
-* top.sp   Ramps, calibration with data, PRBS7 data
+* top.sp   Ramps, calibration, PRBS7 data
 * ============================================================================
 
 .include ../cells/ocola.spice
@@ -9,17 +9,29 @@ OCOLA whole-circuit testbench
 .include logic.inc
 .include prbs7.inc
 
-* 25 MHz clock, first rising edge resets the logic
-vclk   clk  0  pulse(0 {vdd} 10n 100p 100p {t_clk/2-100p} {t_clk})
+* Data on the source during calibration, open-circuit peak to peak. The
+* mismatch samples calibrate quiet, and a nominal run at 2.0 Vpp shows the
+* isolation of the series switches.
+.param cal_amp = 0
+
+* The PRBS starts whole periods before t_data when data runs through the
+* calibration, so the data window sees the same bits either way. A quiet
+* PWL source before its delay puts no breakpoints in the run.
+.param t_prbs     = {127*800p}
+.param prbs_delay = {cal_amp > 0 ? t_data - t_prbs*(floor((t_data - t_rst)/t_prbs) + 1) : t_data}
+
+* 25 MHz clock, stopped before the logic leaves reset
+vclk   clk   0 pulse(0 {vdd} {t_clk_on} 100p 100p {t_clk/2-100p} {t_clk})
 vrst   rst_n 0 pwl(0 0 {t_rst} 0 {t_rst+100p} {vdd})
 
-* ramp and data enable
-vramp  ramp 0 pwl(0 0 {t_pre} 0 {t_pre_up} {-ramp_pre} {t_pre_down} {ramp_pre} {t_pre_end} {-ramp_pre} {t_rst} 0
-+                 {t_post} 0 {t_post_up} {-ramp_post} {t_post_down} {ramp_post} {t_post_end} {-ramp_post} {t_data} 0)
-vden   den  0 pwl(0 0 {t_rst} 0 {t_rst+100p} 1 {t_post} 1 {t_post+100p} 0 {t_data} 0 {t_data+100p} 1)
+* ramps and data windows
+vramp  ramp  0 pwl(0 0 {t_pre} 0 {t_pre_up} {-ramp_pre} {t_pre_down} {ramp_pre} {t_pre_end} {-ramp_pre} {t_rst} 0
++                  {t_post} 0 {t_post_up} {-ramp_post} {t_post_down} {ramp_post} {t_post_end} {-ramp_post} {t_data} 0)
+vcalw  calw  0 pwl(0 0 {t_rst} 0 {t_rst+100p} 1 {t_post} 1 {t_post+100p} 0)
+vdataw dataw 0 pwl(0 0 {t_data} 0 {t_data+100p} 1)
 
-bsp    sp  0  v = 0.5*(v(ramp) + data_amp*v(den)*v(prbs))
-bsn    sn  0  v = -0.5*(v(ramp) + data_amp*v(den)*v(prbs))
+bsp    sp  0  v = 0.5*(v(ramp) + (cal_amp*v(calw) + data_amp*v(dataw))*v(prbs))
+bsn    sn  0  v = -0.5*(v(ramp) + (cal_amp*v(calw) + data_amp*v(dataw))*v(prbs))
 
 .csparam t_stop={t_stop}
 .csparam t_quiet={t_data+data_settle}

@@ -2,21 +2,23 @@
 * top_plan.inc   Timing plan of the top bench
 * ============================================================================
 * Ramps run down to their low end first, so that each measured ramp starts
-* away from zero. The post script reads these values too.
+* away from zero. The clock starts two edges before rst_n rises. The post
+* script reads these values too.
 
-.param t_clk=40n
-.param t_pre=20n
-.param t_pre_up=100n
-.param t_pre_down=400n
-.param t_pre_end=700n
-.param t_rst=780n
-.param t_post=2600n
-.param t_post_up=2680n
-.param t_post_down=2980n
-.param t_post_end=3280n
-.param t_data=3360n
-.param data_settle=24n
-.param t_stop=3640n
-.param ramp_pre=40m
-.param ramp_post=10m
-.param data_amp=20m
+.param t_clk       = 40n
+.param t_pre       = 20n
+.param t_pre_up    = 60n
+.param t_pre_down  = 260n
+.param t_pre_end   = 460n
+.param t_rst       = 540n
+.param t_clk_on    = 490n
+.param t_post      = 2340n
+.param t_post_up   = 2380n
+.param t_post_down = 2580n
+.param t_post_end  = 2780n
+.param t_data      = 2820n
+.param data_settle = 24n
+.param t_stop      = 3060n
+.param ramp_pre    = 40m
+.param ramp_post   = 10m
+.param data_amp    = 20m

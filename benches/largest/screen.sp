@@ -1,0 +1,23 @@
+OCOLA largest-draw bench, pre-trim offset of one draw
+* ============================================================================
+* screen.sp   Input offset at trim 32, output nulled
+* ============================================================================
+
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cells/ocola.spice
+.include @ROOT@/benches/tied.inc
+.include @ROOT@/benches/model/fixture.inc
+
+* output held at zero by the source
+.param null_gain=1000
+
+.control
+set num_threads=1
+op
+let offset = v(inp) - v(inn)
+let residual = v(outp) - v(outn)
+print offset residual
+.endc
+
+.end
