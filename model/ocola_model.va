@@ -8,13 +8,11 @@
 // Signal levels are differential volts. Every parameter is fitted by the
 // model bench from block runs at one corner and one peaking code.
 
-module ocola_model(inp, inn, outp, outn, comp, offset, comp_offset,
-                   d0, d1, d2, d3, d4, d5, half, short, residual);
+module ocola_model(inp, inn, outp, outn, comp, offset, comp_offset, dac, short, residual);
     inout inp, inn;
     output outp, outn, comp, residual;
-    input offset, comp_offset, d0, d1, d2, d3, d4, d5, half, short;
-    electrical inp, inn, outp, outn, comp, offset, comp_offset;
-    electrical d0, d1, d2, d3, d4, d5, half, short, residual;
+    input offset, comp_offset, dac, short;
+    electrical inp, inn, outp, outn, comp, offset, comp_offset, dac, short, residual;
 
     // internal states
     electrical cm, sp, sn, gate, w1, v1, p1, w2, v2, p2, w3, v3, p3, w4, v4, p4;
@@ -22,7 +20,7 @@ module ocola_model(inp, inn, outp, outn, comp, offset, comp_offset,
     // termination and input switches
     parameter real rterm = 50       from (0:inf);
     parameter real rpin  = 50       from (0:inf);
-    parameter real cdir  = 100e-15  from (0:inf);
+    parameter real cdirect = 100e-15 from (0:inf);
     parameter real cpin  = 100e-15  from (0:inf);
     parameter real fgate = 20e9     from (0:inf);
     parameter real vcm   = 1.0;
@@ -53,23 +51,13 @@ module ocola_model(inp, inn, outp, outn, comp, offset, comp_offset,
     parameter real fp3 = 9e9 from (0:inf);
     parameter real fp4 = 9e9 from (0:inf);
 
-    // DAC at stage 1 output: level at code 0, each bit's step, half step
-    parameter real dac0  = 0;
-    parameter real dw0   = 0;
-    parameter real dw1   = 0;
-    parameter real dw2   = 0;
-    parameter real dw3   = 0;
-    parameter real dw4   = 0;
-    parameter real dw5   = 0;
-    parameter real dhalf = 0;
-
     // logic levels, comparator resolution, output common mode
     parameter real vdd   = 1.8;
     parameter real vedge = 0.02     from (0:inf);
     parameter real vres  = 1e-4     from (0:inf);
     parameter real vocm  = 1.3;
 
-    real open, vin, code, u1, u2, u3, u4, x1, x2, x3, x4;
+    real open, vin, u1, u2, u3, u4, x1, x2, x3, x4;
 
     analog function real level;
         input v, vdd, vedge;
@@ -82,8 +70,8 @@ module ocola_model(inp, inn, outp, outn, comp, offset, comp_offset,
         // termination and pin capacitance to vcm, and the capacitance behind
         // the switch resistance
         V(cm) <+ vcm;
-        I(inp, cm) <+ V(inp, cm) / rterm + cdir * ddt(V(inp, cm));
-        I(inn, cm) <+ V(inn, cm) / rterm + cdir * ddt(V(inn, cm));
+        I(inp, cm) <+ V(inp, cm) / rterm + cdirect * ddt(V(inp, cm));
+        I(inn, cm) <+ V(inn, cm) / rterm + cdirect * ddt(V(inn, cm));
         I(inp, sp) <+ V(inp, sp) / rpin;
         I(inn, sn) <+ V(inn, sn) / rpin;
         I(sp, cm)  <+ cpin * ddt(V(sp, cm));
@@ -94,17 +82,11 @@ module ocola_model(inp, inn, outp, outn, comp, offset, comp_offset,
         I(gate) <+ V(gate) - (1 - open) * V(inp, inn) + ddt(V(gate)) / (`M_TWO_PI * fgate);
         vin = V(gate) + V(offset);
 
-        // trim DAC
-        code = dac0
-             + dw0 * level(V(d0), vdd, vedge) + dw1 * level(V(d1), vdd, vedge)
-             + dw2 * level(V(d2), vdd, vedge) + dw3 * level(V(d3), vdd, vedge)
-             + dw4 * level(V(d4), vdd, vedge) + dw5 * level(V(d5), vdd, vedge)
-             + dhalf * level(V(half), vdd, vedge);
-
-        // stage k: u = vl tanh(a x / vl), then the load's pole pair and zero
+        // stage k: u = vl tanh(a x / vl), then the load's pole pair and zero.
+        // The trim DAC's level at stage 1's output comes in at dac.
         // w + v / q + ddt(v) / w0 = u,  v = ddt(w) / w0,  y = w + v w0 / wz,
         // and the next node's pole,  x + ddt(x) / wp = y
-        u1 = vl1 * tanh(a1 * vin / vl1) + code;
+        u1 = vl1 * tanh(a1 * vin / vl1) + V(dac);
         I(v1) <+ V(v1) - ddt(V(w1)) / (`M_TWO_PI * f01);
         I(w1) <+ V(w1) + V(v1) / q1 + ddt(V(v1)) / (`M_TWO_PI * f01) - u1;
         I(p1) <+ V(p1) + ddt(V(p1)) / (`M_TWO_PI * fp1) - V(w1) - V(v1) * f01 / fz1;
@@ -135,7 +117,7 @@ module ocola_model(inp, inn, outp, outn, comp, offset, comp_offset,
         V(comp) <+ vdd * 0.5 * (1 + tanh((x4 + V(comp_offset)) / vres));
 
         // input-referred state of stage 1, for the residual offset
-        V(residual) <+ vin + code / a1;
+        V(residual) <+ vin + V(dac) / a1;
     end
 
 endmodule

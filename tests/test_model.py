@@ -66,13 +66,13 @@ def test_stage_with_zero_in_right_half_plane_fails():
 
 def test_pin_fit_recovers_known_network():
     # a side: 50 ohm termination, 150 fF at the pin, 30 ohm and 700 fF behind it
-    rterm, cdir, rpin, cpin = 50.0, 150e-15, 30.0, 700e-15
+    rterm, cdirect, rpin, cpin = 50.0, 150e-15, 30.0, 700e-15
     s = 2j * math.pi * FREQUENCY
-    side = 1 / (1 / rterm + s * cdir + 1 / (rpin + 1 / (s * cpin)))
+    side = 1 / (1 / rterm + s * cdirect + 1 / (rpin + 1 / (s * cpin)))
     pins_over_source = 2 * side / (2 * side + 100)
     fitted = model.pin_parameters(FREQUENCY, pins_over_source)
     assert fitted["rterm"] == pytest.approx(rterm, rel=0.01)
-    assert fitted["cdir"] == pytest.approx(cdir, rel=0.02)
+    assert fitted["cdirect"] == pytest.approx(cdirect, rel=0.02)
     assert fitted["cpin"] == pytest.approx(cpin, rel=0.02)
     assert fitted["rpin"] == pytest.approx(rpin, rel=0.02)
 
@@ -198,14 +198,27 @@ def test_device_table_refuses_missing_parameter(tmp_path):
         model.device_table(path)
 
 
-def test_printed_value_garbled(tmp_path):
-    path = tmp_path / "dac_bit0.txt"
-    path.write_text("v(xdut.injp) - v(xdut.injn) = nan\n")
+def test_dac_table_keeps_a_carry_error():
+    codes = np.arange(64.0)
+    levels = -10e-3 + 0.3e-3 * codes + np.where(codes >= 32, 0.15e-3, 0.0)
+    table, half = model.dac_table(codes, levels, codes, levels - 0.15e-3)
+    assert table[32] - table[31] == pytest.approx(0.45e-3)
+    assert half == pytest.approx(-0.15e-3)
+
+
+def test_dac_table_refuses_missing_codes_and_a_falling_output():
+    codes = np.arange(64.0)
+    with pytest.raises(model.ModelError, match="codes 0 to 63"):
+        model.dac_table(codes[:63], codes[:63], codes, codes)
+    with pytest.raises(model.ModelError, match="codes 0 to 63"):
+        model.dac_table(codes[::-1], codes, codes, codes)
+    with pytest.raises(model.ModelError, match="does not rise"):
+        model.dac_table(codes, -codes, codes, -codes)
+
+
+def test_dac_levels_missing_file(tmp_path):
     with pytest.raises(Exception):
-        model.read_print(path)
-    path.write_text("")
-    with pytest.raises(model.ModelError):
-        model.read_print(path)
+        model.dac_levels(tmp_path)
 
 
 def test_prbs15_period_and_balance():

@@ -1,6 +1,6 @@
-OCOLA model bench, block runs of the chain and DAC
+OCOLA model bench, block runs of the chain
 * ============================================================================
-* block.sp   Stage transfers, limiting and DAC steps
+* block.sp   Stage transfers and limiting
 * ============================================================================
 
 .include @HEADER@
@@ -40,19 +40,6 @@ foreach code 0 1 2 3
   write ac_code{$code}.raw source pins gates stage1 stage2 stage3 stage4
 end
 
-* DAC: code 0, each bit alone, then the half step alone
-alter vd5 dc=0
-op
-print v(xdut.injp) - v(xdut.injn) > dac_code0.txt
-foreach bit 0 1 2 3 4 5
-  alter vd{$bit} dc=@VDD@
-  op
-  print v(xdut.injp) - v(xdut.injn) > dac_bit{$bit}.txt
-  alter vd{$bit} dc=0
-end
-alter vhalf dc=@VDD@
-op
-print v(xdut.injp) - v(xdut.injn) > dac_half.txt
 .endc
 
 .end

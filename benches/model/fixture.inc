@@ -10,8 +10,12 @@ iref   vdd  ibias  50u
 
 * The source is DC coupled, so that the sweep reaches the gates. Its common
 * mode follows the pins, so the termination carries no common-mode current.
+* A deck that sets null_gain drives the source against the output, so that
+* one operating point finds the input offset.
+.param null_gain=0
 bcm    cm   0   v = (v(inp) + v(inn)) / 2
-vsp    sp   cm  dc 0 ac 0.5
+enull  null cm  outn outp {null_gain}
+vsp    sp   null dc 0 ac 0.5
 esn    sn   cm  sp cm -1
 rsp    sp   inp 50
 rsn    sn   inn 50

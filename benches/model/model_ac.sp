@@ -13,8 +13,9 @@ rsn    sn   inn 50
 
 * data mode, trim 32
 vlow   low  0  0
-vhigh  high 0  @VDD@
-nmodel inp inn outp outn comp low low low low low low low high low low residual ocola
+vcode  code 0  32
+vhalf  half 0  0
+nmodel inp inn outp outn comp low low dac low residual ocola
 
 .control
 pre_osdi ocola_model.osdi

@@ -11,7 +11,8 @@ vref   ref  0  @VCM@
 rsp    ref  inp 50
 rsn    ref  inn 50
 
-nmodel inp inn outp outn comp offset comp_offset d0 d1 d2 d3 d4 d5 half short residual ocola
+nmodel inp inn outp outn comp offset comp_offset dac short residual ocola
+bcode  code 0  v = (v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5)) / @VDD@
 
 * 25 MHz clock with 100 ps edges
 vclk   clk  0  pulse(0 @VDD@ 20n 100p 100p 19.9n 40n)
