@@ -711,6 +711,14 @@ foreach core $cores load $loads column $columns {
             path $net metal4 0.4 $x $level [expr {$width - 0.5}] $level
             label_at $net metal4 [expr {$width - 0.9}] [expr {$level - 0.15}] [expr {$width - 0.3}] [expr {$level + 0.15}]
         }
+
+        # The last core and load put about 1.5 fF more on outn than on outp,
+        # so outp widens over a vss plate past the last feed and riser to
+        # load stage 4 evenly.
+        set plate [list [expr {max($nx, $middle + $feed) + 0.6}] [expr {$p_level - 0.5}] [expr {$width - 1.2}] [expr {$p_level + 0.5}]]
+        wire $out_p metal4 {*}$plate
+        wire vss metal3 {*}$plate
+        path vss metal3 0.6 [expr {$width - 2.3}] $rail_y [expr {$width - 2.3}] [lindex $plate 1]
     }
     incr index
 }
