@@ -7,12 +7,12 @@
 * ----------------------------------------------------------------------------
 * Same device as the four in the nbd diode of ocola_bias, so 3.75 uA each.
 * L = 4 um keeps it at about 12 Mohm, so no cascode is needed above 0.5 V.
-* The units of a bit are drawn in a row that shares source and drain
-* diffusion, so each unit carries half a contact region on either side.
+* Units are drawn in pairs that share a source, so that any two bits can
+* sit side by side. Each unit has a drain of its own and half a source.
 
 .subckt ocola_dac_unit d nbd vss
 xm1   d     nbd   vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=4
-+     ad=0.073 as=0.073 pd=0.79 ps=0.79
++     ad=0.145 as=0.0725 pd=1.58 ps=0.79
 .ends ocola_dac_unit
 
 * ----------------------------------------------------------------------------
@@ -21,7 +21,7 @@ xm1   d     nbd   vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=4
 
 .subckt ocola_dac_inv in out vdd vss
 xmp   out   in    vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+     ad=0.244 as=0.244 pd=2.26 ps=2.26
++     ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn   out   in    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +     ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends ocola_dac_inv
@@ -45,25 +45,29 @@ xi5    d5    d5b   vdd   vss   ocola_dac_inv
 xih    half  halfb vdd   vss   ocola_dac_inv
 
 * steering switches
-xs0p  outp  d0    n0    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xs0n  outn  d0b   n0    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xs1p  outp  d1    n1    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xs1n  outn  d1b   n1    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xs2p  outp  d2    n2    vss sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
-xs2n  outn  d2b   n2    vss sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
-xs3p  outp  d3    n3    vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xs3n  outn  d3b   n3    vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xs4p  outp  d4    n4    vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
-xs4n  outn  d4b   n4    vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
-xs5p  outp  d5    n5    vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
-xs5n  outn  d5b   n5    vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+* Each pair is drawn as one two-finger device around the bit's node, which
+* the two switches share. Its contacts are spaced wider than the least
+* pitch, so that both gate pads fit on one side, hence the larger areas.
+xs0p  outp  d0    n0    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1533 as=0.0924 pd=1.57 ps=0.86
+xs0n  outn  d0b   n0    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1533 as=0.0924 pd=1.57 ps=0.86
+xs1p  outp  d1    n1    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1533 as=0.0924 pd=1.57 ps=0.86
+xs1n  outn  d1b   n1    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1533 as=0.0924 pd=1.57 ps=0.86
+xs2p  outp  d2    n2    vss sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.1825 as=0.11   pd=1.73 ps=0.94
+xs2n  outn  d2b   n2    vss sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.1825 as=0.11   pd=1.73 ps=0.94
+xs3p  outp  d3    n3    vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.365  as=0.22   pd=2.73 ps=1.44
+xs3n  outn  d3b   n3    vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.365  as=0.22   pd=2.73 ps=1.44
+xs4p  outp  d4    n4    vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.5475 as=0.33   pd=3.73 ps=1.94
+xs4n  outn  d4b   n4    vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.5475 as=0.33   pd=3.73 ps=1.94
+xs5p  outp  d5    n5    vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=1.095  as=0.66   pd=6.73 ps=3.44
+xs5n  outn  d5b   n5    vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=1.095  as=0.66   pd=6.73 ps=3.44
 
 * half step
 * One full unit. The outn switch is always on and the outp switch turns on
 * with half low, so the unit then splits between both sides. L = 1 um makes
-* the split less sensitive to the voltage between outp and outn.
-xshp  outp  halfb nh    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
-xshn  outn  vdd   nh    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
+* the split less sensitive to the voltage between outp and outn. The pair
+* is drawn around nh, which its two switches share.
+xshp  outp  halfb nh    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+xshn  outn  vdd   nh    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1    ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 xuh    nh    nbd   vss   ocola_dac_unit
 
 * bit 0
@@ -141,9 +145,4 @@ xu5_30 n5    nbd   vss   ocola_dac_unit
 xu5_31 n5    nbd   vss   ocola_dac_unit
 xu5_32 n5    nbd   vss   ocola_dac_unit
 
-* wire loads
-* wire estimate, 60 um across the array
-cwp   outp  vss   10f
-cwn   outn  vss   10f
-cwb   nbd   vss   10f
 .ends ocola_dac
