@@ -6,10 +6,10 @@ OCOLA comparator offset testbench
 
 .param vcm    = 1.0
 .param rs     = 300
-.param rate   = 37.5k
-.param tdecay = 1u
+.param rate   = 87.5k
+.param tdecay = 0.43u
 .param tstart = 25n
-.param tend   = 5u
+.param tend   = 2.5u
 
 * supplies and clock
 vdd   vdd   0     {vdd}
@@ -18,7 +18,7 @@ vclk  clk   0     pulse({vdd} 0 20n 100p 100p 19.9n 40n)
 
 * tracking ramp
 * The differential input ramps down while dout is high and up while it is
-* low, so it reverses at each change of dout. The slope starts at 1.5 mV a
+* low, so it reverses at each change of dout. The slope starts at 3.5 mV a
 * decision and decays with tdecay to 0.01 mV a decision at tend. The ramp can
 * travel 37 mV in all, more than 6 sigma of the specification's limit.
 cint  diff  0     1n

@@ -45,17 +45,19 @@ xnbd4   nbd   nbd  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4   ad=0.145 as=0.145
 * ----------------------------------------------------------------------------
 * Stage 1 replicas
 * ----------------------------------------------------------------------------
-* These sizes copy stage 1's input device and load, and must follow them.
-* The input replica runs at stage 1's current density (21 um at L 0.25 for
-* 160 uA, 7.6 uA/um). The load replica carries 320 uA at the stage 1 load's
-* 3 uA/um in 10 um fingers, so vcm sits at that load's Vgs below vdd.
+* These sizes copy stage 1's input device and load, and must follow them,
+* finger widths included, because the model bins by finger width. The input
+* replica is two 10 um fingers at L 0.25 as in the pair, so it runs at 8 uA/um
+* against the pair's 7.6 uA/um. The load replica carries 320 uA at the stage 1
+* load's 3 uA/um in 10 um fingers, so vcm sits at that load's Vgs below vdd.
 
 * half stage for pb: bleed diode over the input replica over one tail unit
 * Two 4 um bleed fingers carry a tail unit's 160 uA, 20 uA/um, which halves
 * the bleeds' drain capacitance in the chain against 10 uA/um.
 xbleed1 pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xbleed2 pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xinput  pb    vcm   tail  vss sky130_fd_pr__nfet_01v8_lvt w=21   l=0.25 ad=6.09  as=6.09  pd=42.58 ps=42.58
+* input replica drawn as two single fingers, mirrored about their drains
+xinput  pb    vcm   tail  vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.25 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xtail   tail  nb    vss   vss sky130_fd_pr__nfet_01v8     w=40   l=0.5  nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * load replica for vcm, 320 uA, ten fingers of 10 um
@@ -78,14 +80,5 @@ xsinkv  vcm   nb    vss   vss sky130_fd_pr__nfet_01v8     w=40   l=0.5  nf=2 m=2
 * common-mode step at the pins recovers slowly.
 xcvcm1  vcm   vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvcm2  vcm   vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* ----------------------------------------------------------------------------
-* Wire estimates
-* ----------------------------------------------------------------------------
-* nb, pb and nbd run the length of the chain and the DAC
-cwnb    nb    vss 50f
-cwpb    pb    vss 50f
-cwnbd   nbd   vss 30f
-cwvcm   vcm   vss 20f
 
 .ends ocola_bias

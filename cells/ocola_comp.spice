@@ -29,10 +29,12 @@ xtail tail   eval   vss    vss    sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad
 * The pair loads each input with about 24 fF, also while en is low. Series
 * switches that isolated it turned the tail's kick into offset through their
 * Ron mismatch, and as a track and hold they stalled the decision at ss_cold.
+* Drawn as one row D A A B B B B A A D, so each side owns half of the five
+* inner source columns and the dummies take the two at the ends.
 xin1  p      inp    tail   vss    sky130_fd_pr__nfet_01v8_lvt w=20    l=0.5   nf=4
-+     ad=2.9   as=4.35  pd=21.16 ps=31.74
++     ad=2.9   as=3.625 pd=21.16 ps=26.45
 xin2  q      inn    tail   vss    sky130_fd_pr__nfet_01v8_lvt w=20    l=0.5   nf=4
-+     ad=2.9   as=4.35  pd=21.16 ps=31.74
++     ad=2.9   as=3.625 pd=21.16 ps=26.45
 
 * cross-coupled pair, long to cut its share of the offset
 xln1  x      y      p      vss    sky130_fd_pr__nfet_01v8     w=4     l=0.5   ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -74,14 +76,4 @@ xr2n  stateb state  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad
 xo1p  dout   stateb vdd    vdd    sky130_fd_pr__pfet_01v8     w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94  ps=3.94
 xo1n  dout   stateb vss    vss    sky130_fd_pr__nfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-* wire estimate
-cwi1  inp   vss   2f
-cwi2  inn   vss   2f
-cwp   p     vss   2f
-cwq   q     vss   2f
-cwx   x     vss   2f
-cwy   y     vss   2f
 .ends ocola_comp

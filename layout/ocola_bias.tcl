@@ -1,0 +1,374 @@
+# ============================================================================
+# ocola_bias.tcl   Layout of the bias mirrors and common-mode replica
+# ============================================================================
+
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
+namespace eval ocola_bias {
+    variable cards  {}
+    variable cells  {}
+    variable tracks {}
+    variable risers {}
+}
+
+# ----------------------------------------------------------------------------
+# Schematic
+# ----------------------------------------------------------------------------
+
+# instance name -> {d g s b model w l nf}, from the cell's device cards
+proc ocola_bias::read_cards {path} {
+    set file [open $path]
+    set lines {}
+    foreach line [split [read $file] \n] {
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } elseif {[string index $line 0] ne "*"} {
+            lappend lines $line
+        }
+    }
+    close $file
+    set result {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {![regexp {^x} [lindex $words 0]] || ![string match sky130_fd_pr__*fet* [lindex $words 5]]} {
+            continue
+        }
+        set device [dict create nf 1]
+        foreach key {d g s b model} word [lrange $words 1 5] {
+            dict set device $key $word
+        }
+        foreach word [lrange $words 6 end] {
+            regexp {^(\w+)=(\S+)$} $word -> key value
+            dict set device $key $value
+        }
+        dict set result [lindex $words 0] $device
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+proc ocola_bias::range {count} {
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend values $index
+    }
+    return $values
+}
+
+# bounding box of one layer of a cell, in microns
+proc ocola_bias::extent {cell layer} {
+    load $cell
+    select top cell
+    select clear
+    select area $layer
+    set found [lmap value [select bbox] {magic::i2u $value}]
+    select clear
+    return $found
+}
+
+# A kit cell of nf fingers with its gate pads on one side, and its geometry
+# relative to the cell: contact columns at the generator's finger pitch,
+# diffusion and pad heights.
+proc ocola_bias::generate {model w l nf side} {
+    variable cells
+    set key [list $model $w $l $nf $side]
+    if {![dict exists $cells $key]} {
+        set cell [draw::device $model w $w l $l nf $nf guard 0 \
+            topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}]]
+        set kind [expr {[string match *pfet* $model] ? "p" : "n"}]
+        lassign [extent $cell ${kind}diff] dx1 dy1 dx2 dy2
+        lassign [extent $cell ${kind}diffc] cx1
+        lassign [extent $cell polycont] px1 py1 px2 py2
+        set pitch [expr {$l + 0.29}]
+        set columns [lmap index [range [expr {$nf + 1}]] {expr {$cx1 + 0.085 + $index * $pitch}}]
+        dict set cells $key [dict create cell $cell columns $columns pitch $pitch \
+            centre [expr {($dx1 + $dx2) / 2.0}] bottom $dy1 top $dy2 \
+            padLow [expr {$py1 - 0.03}] padHigh [expr {$py2 + 0.03}] bbox [draw::bounds $cell]]
+    }
+    return [dict get $cells $key]
+}
+
+# Places the schematic's device with its diffusion centred on x and its
+# bottom at y. Columns take source and drain in turn from the left (order
+# ds starts with the drain), unless nets lists them; gates lists the nets of
+# the fingers. Returns the columns and gates with their nets in place.
+proc ocola_bias::mos {name x y side {order sd} {nets {}} {gates {}}} {
+    variable cards
+    set card [dict get $cards $name]
+    dict with card {}
+    set finger [expr {$w / $nf}]
+    if {$nets ne ""} {
+        set nf [expr {[llength $nets] - 1}]
+    }
+    set geometry [generate $model $finger $l $nf $side]
+    dict with geometry {}
+    set dx [expr {$x - $centre}]
+    set dy [expr {$y - $bottom}]
+    draw::place $cell [expr {[lindex $bbox 0] + $dx}] [expr {[lindex $bbox 1] + $dy}]
+
+    if {$nets eq ""} {
+        set nets [lmap index [range [expr {$nf + 1}]] {
+            expr {($index % 2 == 0) == ($order eq "sd") ? $s : $d}}]
+        set gates [lrepeat $nf $g]
+    }
+    set placed {}
+    foreach column $columns net $nets {
+        lappend placed [list [expr {$column + $dx}] $net]
+    }
+    set pads {}
+    foreach column [lrange $columns 0 end-1] net $gates {
+        lappend pads [list [expr {$column + $pitch / 2.0 + $dx}] $net]
+    }
+    dict create columns $placed gates $pads pitch $pitch \
+        bottom [expr {$bottom + $dy}] top [expr {$top + $dy}] \
+        padLow [expr {$padLow + $dy}] padHigh [expr {$padHigh + $dy}]
+}
+
+# ----------------------------------------------------------------------------
+# Wiring
+# ----------------------------------------------------------------------------
+# Metal1 stubs run straight from a terminal to a metal2 track of its net,
+# and metal3 risers join the tracks of one net. Tracks are drawn last, each
+# from its first to its last via.
+
+proc ocola_bias::via1 {x y} {
+    draw::rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    draw::rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    draw::rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+
+proc ocola_bias::on_track {net x y} {
+    variable tracks
+    set key [format %.3f $y]
+    set nets [expr {[dict exists $tracks $key] ? [dict get $tracks $key] : {}}]
+    dict lappend nets $net $x
+    dict set tracks $key $nets
+}
+
+# A level is a track height, or {metal1 y} for a tap strip that the stub
+# joins without a via.
+proc ocola_bias::stub {net x low high level} {
+    if {[llength $level] == 2} {
+        set y [lindex $level 1]
+        draw::rect metal1 [expr {$x - 0.13}] [expr {min($y, $low)}] [expr {$x + 0.13}] [expr {max($y, $high)}]
+        return
+    }
+    set y $level
+    if {$y < $low || $y > $high} {
+        set near [expr {$y < $low ? $low + 0.1 : $high - 0.1}]
+        draw::rect metal1 [expr {$x - 0.13}] [expr {min($y - 0.16, $near)}] [expr {$x + 0.13}] [expr {max($y + 0.16, $near)}]
+    }
+    via1 $x $y
+    on_track $net $x $y
+}
+
+# source and drain columns to the levels of one channel, gates to another
+proc ocola_bias::connect {device columnLevels {gateLevels {}}} {
+    dict with device {}
+    foreach column $columns {
+        lassign $column x net
+        if {[dict exists $columnLevels $net]} {
+            stub $net $x $bottom $top [dict get $columnLevels $net]
+        }
+    }
+    foreach gate $gates {
+        lassign $gate x net
+        if {[dict exists $gateLevels $net]} {
+            stub $net $x $padLow $padHigh [dict get $gateLevels $net]
+        }
+    }
+}
+
+proc ocola_bias::riser {net x args} {
+    variable risers
+    foreach y $args {
+        draw::stack 2 3 $x $y
+        on_track $net $x $y
+    }
+    set low  [tcl::mathfunc::min {*}$args]
+    set high [tcl::mathfunc::max {*}$args]
+    foreach other $risers {
+        lassign $other name ox olow ohigh
+        if {abs($ox - $x) < 0.8 && $olow < $high + 0.55 && $ohigh > $low - 0.55} {
+            error "ocola_bias: riser of $net at $x is too close to that of $name"
+        }
+    }
+    lappend risers [list $net $x $low $high]
+    draw::rect metal3 [expr {$x - 0.25}] [expr {$low - 0.25}] [expr {$x + 0.25}] [expr {$high + 0.25}]
+}
+
+# metal2 tracks, 0.3 um wide, 0.25 um past their outer vias
+proc ocola_bias::draw_tracks {} {
+    variable tracks
+    dict for {y nets} $tracks {
+        set spans [lsort -real -index 1 [lmap {net xs} $nets {
+            list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]}]]
+        foreach span $spans next [lrange $spans 1 end] {
+            lassign $span net x1 x2
+            if {$next ne "" && [lindex $next 1] < $x2 + 0.14} {
+                error "ocola_bias: tracks of $net and [lindex $next 0] meet at y = $y"
+            }
+            draw::rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+        }
+    }
+}
+
+# A dummy finger's gate pad joins the outer column, which shares its net
+# with the column inside.
+proc ocola_bias::tie_dummies {device} {
+    dict with device {}
+    foreach end {0 end} side {1 -1} {
+        set column [lindex $columns $end 0]
+        set gate   [lindex $gates $end 0]
+        draw::rect metal1 [expr {$column - 0.115}] [expr {$top - 0.1}] [expr {$column + 0.115}] $padHigh
+        draw::rect metal1 [expr {$column - $side * 0.115}] $padLow [expr {$gate + $side * 0.23}] $padHigh
+    }
+}
+
+# a row of devices at one pitch, dummies named d* with their gates tied
+proc ocola_bias::row {names x pitch y lines gates {order sd}} {
+    foreach name $names {
+        set device [mos $name $x $y top $order]
+        connect $device $lines $gates
+        if {[string match d* $name]} {
+            tie_dummies $device
+        }
+        set x [expr {$x + $pitch}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Bias
+# ----------------------------------------------------------------------------
+# From the bottom: the nfet mirrors (tail units, reference and DAC diodes)
+# with the stage 1 replicas above the shorter rows, the pfet mirror and the
+# bleed diodes in one n-well with the vcm feed resistor beside them, and the
+# two vcm capacitors. Metal2 lines over the tall rows carry their sources
+# and drains.
+
+namespace eval ocola_bias {
+
+set cards [read_cards [file join $draw::root cells ocola_bias.spice]]
+
+# dummies, each a row's unit with every terminal on the rail
+foreach {name unit rail} {dtail xnb vss dref xref1 vss ddac xnbd1 vss dpmos xpdio1 vdd dbleed xbleed1 vdd} {
+    dict set cards $name [dict merge [dict get $cards $unit] [list d $rail g $rail s $rail]]
+}
+
+draw::begin ocola_bias
+set width 66.5
+
+# ----------------------------------------------------------------------------
+# Nfet mirrors
+# ----------------------------------------------------------------------------
+# Each mirror is interdigitated with its diode and has a dummy at each end.
+
+row {dtail xsinkv xnb xtail xsinkv dtail} 2.0 2.4 2.0 {vss 2.6 nb 3.2 vcm 4.4 tail 5.0} {nb 22.8}
+row {dref xref1 xref2 xsink1 xref3 xsink2 xref4 xref5 dref} 17.0 2.1 2.0 {vss 2.6 ibias 3.2 pmir 3.8} {ibias 7.8}
+row {ddac xnbd1 xnbd2 xnbd3 xnbd4 ddac} 38.0 5.0 2.0 {vss {metal1 0.4} nbd 1.4} {nbd 3.3}
+draw::tap p 0 0 $width 0.8
+draw::tap p 0 23.3 $width 23.9
+
+# ----------------------------------------------------------------------------
+# Pfet mirror and bleed diodes
+# ----------------------------------------------------------------------------
+
+set pmos {dpmos xpnb xpnb xpnb xpnb xpdio1 xpnb xpnb xpnb xpnb xpnbd1
+          xpnbd2 xpnb xpnb xpnb xpnb xpdio2 xpnb xpnb xpnb xpnb dpmos}
+row $pmos 2.5 2.1 25.5 {vdd 26.1 pmir 26.7 nb 27.3 nbd 27.9} {pmir 46.3}
+row {dbleed xbleed1 xbleed2 dbleed} 49.5 1.5 25.5 {vdd 26.1 pb 26.7} {pb 30.3}
+
+draw::rect nwell 0.5 24.45 55.9 47.7
+draw::tap n 0.8 24.65 1.4 47.4
+draw::tap n 55.0 24.65 55.6 47.4
+draw::tap n 0.8 24.65 55.6 25.15
+draw::tap n 0.8 46.8 55.6 47.4
+foreach x {1.1 55.3} {
+    via1 $x 26.1
+    on_track vdd $x 26.1
+}
+
+# gate feed of the load replica
+set resistor [draw::device sky130_fd_pr__res_high_po_0p69 w 0.69 l 16 guard 0]
+lassign [draw::bounds $resistor] x1 y1 x2 y2
+draw::place $resistor [expr {61.5 - ($x2 - $x1) / 2.0}] 25.3
+foreach net {gate vdd} y {26.1 45.0} {
+    via1 61.5 $y
+    on_track $net 61.5 $y
+}
+
+# ----------------------------------------------------------------------------
+# Stage 1 replicas
+# ----------------------------------------------------------------------------
+
+set lines {vcm 11.1 vdd 11.7 tail 12.3 pb 12.9}
+set gates {vcm 21.3 gate 21.3}
+foreach x {45.2 46.8} nets {{tail pb} {pb tail}} {
+    connect [mos xinput $x 10.5 top sd $nets vcm] $lines $gates
+}
+connect [mos xload  56.0 10.5 top ds] $lines $gates
+
+# ----------------------------------------------------------------------------
+# Risers
+# ----------------------------------------------------------------------------
+
+riser nb     5.0   3.2 22.8 27.3
+riser ibias 15.8   3.2 7.8
+riser pmir  35.2   3.8 26.7 46.3
+riser nbd   36.8   1.4 3.3 27.9
+riser tail  43.0   5.0 12.3
+riser vcm   44.5   4.4 11.1 21.3
+riser pb    52.0   12.9 26.7 30.3
+riser vdd   57.5   11.7 26.1 45.0
+riser gate  61.5   21.3 26.1
+foreach x [list 0.4 [expr {$width - 0.4}]] {
+    riser vss $x 0.4 2.6 23.6
+    foreach y {0.4 23.6} {
+        draw::stack 1 2 $x $y
+    }
+    draw::rect metal3 [expr {$x - 0.25}] 23.6 [expr {$x + 0.25}] 63.9
+}
+draw_tracks
+
+# ----------------------------------------------------------------------------
+# vcm capacitors
+# ----------------------------------------------------------------------------
+# The left one is mirrored, so that the strips joining each bottom plate to
+# metal4 sit at the outer edges and the top plates meet in the middle.
+
+set capacitor [draw::device sky130_fd_pr__cap_mim_m3_1 w 30 l 30]
+load ocola_bias
+foreach x {17.0 50.0} orientation {h 0} {
+    draw::box_to $x 63.4 $x 63.4
+    getcell $capacitor $orientation child 0 0
+}
+draw::rect metal4 32.0 62.9 35.0 63.9
+draw::rect metal3 0.15 62.9 1.5 63.9
+draw::rect metal3 [expr {$width - 1.5}] 62.9 [expr {$width - 0.15}] 63.9
+
+# The vcm riser turns to metal4 well below the capacitors, because a MIM
+# wants unrelated metal3 at least 1.34 um from its top plate.
+draw::rect metal3 44.25 21.3 44.75 46.6
+draw::stack 3 4 44.5 46.6
+draw::rect metal4 44.25 46.6 44.75 49.2
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+draw::pin vss   metal3 0.15 10.0 0.65 11.0
+draw::pin ibias metal2 20.0 7.65 21.0 7.95
+draw::pin nb    metal3 4.75 10.0 5.25 11.0
+draw::pin nbd   metal3 36.55 10.0 37.05 11.0
+draw::pin vcm   metal3 44.25 10.0 44.75 11.0
+draw::pin pb    metal3 51.75 20.0 52.25 21.0
+draw::pin vdd   metal3 57.25 30.0 57.75 31.0
+
+draw::finish
+
+}
+
+quit -noprompt
