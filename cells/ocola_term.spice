@@ -7,47 +7,57 @@
 * ----------------------------------------------------------------------------
 * Termination
 * ----------------------------------------------------------------------------
-* two 100 ohm legs per side, 50.0 ohm at tt
-xrp1    inp  vcm vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-xrp2    inp  vcm vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-xrn1    inn  vcm vss sky130_fd_pr__res_high_po w=5.73 l=0.48
-xrn2    inn  vcm vss sky130_fd_pr__res_high_po w=5.73 l=0.48
+* two 101.6 ohm legs per side, 50.8 ohm at tt. Magic's rules want 0.35 um of
+* bare resistor body, which is l = 0.51 um.
+xrp1    inp  vcm vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrp2    inp  vcm vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrn1    inn  vcm vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrn2    inn  vcm vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * ----------------------------------------------------------------------------
 * Switch drive
 * ----------------------------------------------------------------------------
-* complement of short, 1 pF of series gates, 350 ps fall
+* complement of short
 xinvn   open   short vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 xinvp   open   short vdd vdd sky130_fd_pr__pfet_01v8 w=10  l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58
 
-* short again, for the shorting nfets
+* short again, for the shorting nfets and the well clamps
 xbufn   close  open  vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xbufp   close  open  vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58  ps=5.58
 
 * ----------------------------------------------------------------------------
 * Series switches
 * ----------------------------------------------------------------------------
-* 24 fingers of 11 um, 28 ohm at ss_hot, 19 ohm at ss_cold
-xserp   inp  open  gp  vss sky130_fd_pr__nfet_01v8_lvt w=264 l=0.15 nf=24 ad=38.28 as=41.47 pd=270.96 ps=293.54
-xsern   inn  open  gn  vss sky130_fd_pr__nfet_01v8_lvt w=264 l=0.15 nf=24 ad=38.28 as=41.47 pd=270.96 ps=293.54
+* 28 fingers of 11 um, 17.6 ohm at ss_cold and 25.6 ohm at ss_hot at the
+* operating point. Each side has a p-well of its own in a deep n-well, held
+* at vcm, so the switches see no body effect.
+xserp   inp  gatep gp  wellp sky130_fd_pr__nfet_01v8_lvt w=308 l=0.15 nf=28 ad=50.82 as=54.01 pd=317.24 ps=339.82
+xsern   inn  gaten gn  welln sky130_fd_pr__nfet_01v8_lvt w=308 l=0.15 nf=28 ad=50.82 as=54.01 pd=317.24 ps=339.82
+
+* Each gate and each p-well is fed through 10 kohm, so that above about
+* 30 MHz it follows the channel and its capacitance leaves the pins. Fed
+* directly, they held the return loss at 13.4 dB at 1.25 GHz at tt. They
+* settle within 20 ns of a change of short.
+xrgp    open   gatep vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrgn    open   gaten vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrwp    vcm    wellp vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrwn    vcm    welln vss sky130_fd_pr__res_high_po w=0.35 l=10
+
+* The clamps hold each p-well on vcm during calibration, when a floating well
+* would carry data from the pins past the open switch.
+xwcp    wellp  close vcm wellp sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9
+xwcn    welln  close vcm welln sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9
 
 * ----------------------------------------------------------------------------
 * Shorting switches
 * ----------------------------------------------------------------------------
-* 240 to 340 ohm. The pfet hardly conducts with its channel near 1 V, so the
-* nfet sets the on-resistance.
-xshpn   gp   close vcm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xshpp   gp   open  vcm vdd sky130_fd_pr__pfet_01v8     w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xshnn   gn   close vcm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xshnp   gn   open  vcm vdd sky130_fd_pr__pfet_01v8     w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* ----------------------------------------------------------------------------
-* Wire estimates
-* ----------------------------------------------------------------------------
-cwinp   inp  vss 20f
-cwinn   inn  vss 20f
-cwgp    gp   vss 10f
-cwgn    gn   vss 10f
-cwopen  open vss 30f
+* The nfets share the p-wells of the series switches. They are wide because
+* data from the pins reaches gp during calibration, through the open switch's
+* wiring (26 fF) and through the well. The pfet hardly conducts with its
+* channel near 1 V.
+xshpn   gp   close vcm wellp sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=9.9 as=12.8 pd=61.98 ps=82.56
+xshpp   gp   open  vcm vdd   sky130_fd_pr__pfet_01v8     w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xshnn   gn   close vcm welln sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=9.9 as=12.8 pd=61.98 ps=82.56
+xshnp   gn   open  vcm vdd   sky130_fd_pr__pfet_01v8     w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
 
 .ends ocola_term
