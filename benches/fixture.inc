@@ -25,3 +25,8 @@ cln    outn 0  50f
 * peaking code
 vpeak0 peak0 0 {vdd*(code-2*floor(code/2))}
 vpeak1 peak1 0 {vdd*floor(code/2)}
+
+* The comparator's SR latch holds no state while its clock is gated, and an
+* operating point of the symmetric latch lands on its metastable balance.
+* Its decay then stalls the transient, so the latch starts low.
+.nodeset v(xdut.xcomp.state)=0 v(xdut.xcomp.stateb)={vdd}

@@ -23,9 +23,25 @@ LAYERS = [
 ]
 TEXT = (1000, 0)
 
+# Several layouts, separated by commas, are placed in a row from the left
+# with their bottoms aligned.
 layout = pya.Layout()
-layout.read(gds)
-top = layout.top_cell()
+paths = gds.split(",")
+if len(paths) == 1:
+    layout.read(paths[0])
+    top = layout.top_cell()
+else:
+    top = layout.create_cell("blocks")
+    x = 0.0
+    for path in paths:
+        block = pya.Layout()
+        block.read(path)
+        source = block.top_cell()
+        cell = layout.create_cell(source.name)
+        cell.copy_tree(source)
+        bounds = cell.dbbox()
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - bounds.left, -bounds.bottom)))
+        x += bounds.width() + 10.0
 box = top.dbbox()
 
 # caption below the drawing, as polygons on a layer of its own, because a

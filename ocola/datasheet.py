@@ -376,7 +376,7 @@ def cdr_limiting(run, model_folder):
     highs = [item["high"] for item in measured.values()]
     return list_table(header, lines) + [
         "", f"The levels are taken at the ends of a DC sweep of the gates over +-0.3 V in the model bench's block "
-        f"run at each corner (ocola_chain extracted, the rest schematic, 50 fF a side, trim 32), where every "
+        f"run at each corner (every block extracted, 50 fF a side, trim 32), where every "
         f"stage limits. The high level reaches {min(highs):.2f} to {max(highs):.2f} V and lies {min(above):.2f} "
         f"to {max(above):.2f} V above the level at rest, while the low level lies only {min(below):.2f} to "
         f"{max(below):.2f} V below it."]
@@ -409,15 +409,18 @@ def codes(run):
     for corner in CORNERS:
         for code in CODES:
             where = f"{corner} code={code}"
-            frequency, traces = raw.read(run_folder(run.folder, "ocola", "ac", where) / "ac.raw", ["h"])
-            response = traces["h"]
-            lines.append([corner, str(code), f"{measure.gain_db(frequency, response):.2f}",
-                          f"{measure.bandwidth_hz(frequency, response) / 1e9:.3f}",
-                          f"{measure.peaking_db(frequency, response):.2f}"])
+            frequency, traces = raw.read(run_folder(run.folder, "ocola", "ac", where) / "ac.raw", ["h", "hs"])
+            pins, source = traces["h"], traces["hs"]
+            lines.append([corner, str(code), f"{measure.gain_db(frequency, pins):.2f}",
+                          f"{measure.bandwidth_hz(frequency, source) / 1e9:.3f}",
+                          f"{measure.peaking_db(frequency, pins):.2f}"])
     wheres = [f"{corner} code={code}" for corner in CORNERS for code in CODES]
-    text = list_table(["Corner", "Code", "Gain (dB)", "Bandwidth (GHz)", "Peaking (dB)"], lines)
+    text = list_table(["Corner", "Code", "Gain from the pins (dB)", "Bandwidth from the source (GHz)",
+                       "Peaking from the pins (dB)"], lines)
     return text + ["", f"The figures are measured from the raw files of the "
-                   f"{run_text(run, 'ocola', 'ac', wheres, 'every corner and code')}, with 50 fF a side."]
+                   f"{run_text(run, 'ocola', 'ac', wheres, 'every corner and code')}, with 50 fF a side. "
+                   f"The bandwidth is referred to the open-circuit source behind 50 ohm a side and normalised "
+                   f"to its own value at 1 MHz, as the eye and noise rows are."]
 
 
 def offsets(run, model_folder, models):
@@ -454,8 +457,8 @@ def model_bandwidth(model_folder, models):
     header = ["Corner", "Code", "Model (GHz)", "Transistors (GHz)", "Error (%)"]
     return list_table(header, lines) + [
         "", "Both bandwidths are taken from the open-circuit source with 50 ohm and 50 fF a side. The "
-        f"transistors' are from the model bench's block run of each corner (ocola_chain extracted, the rest "
-        f"schematic), and the model's from {model_source(None, model_folder)}."]
+        f"transistors' are from the model bench's block run of each corner, on the extracted blocks, "
+        f"and the model's from {model_source(None, model_folder)}."]
 
 
 def model_source(run, model_folder):

@@ -81,3 +81,19 @@ def test_run_netlist_reads_the_run_cells(tmp_path):
 def test_run_netlist_without_cells_file(tmp_path):
     with pytest.raises(results.ResultsError):
         results.run_netlist(tmp_path, "ocola", "ac", "tt code=2", "schematic", [{"name": "ocola_chain", "layout": "x"}])
+
+
+def test_table_states_the_common_netlist_once(tmp_path, monkeypatch):
+    rows = [{"name": "gain", "figure": "ac.gain_db", "min": 30, "unit": "dB"},
+            {"name": "model_yield", "figure": "model.cal_yield_pct", "min": 100, "unit": "%"},
+            {"name": "noise", "figure": "noise.vn_uvrms", "max": 300, "unit": "uVrms"}]
+    monkeypatch.setattr(results, "load", lambda config: (rows, []))
+    folder = tmp_path / "ocola/spec"
+    folder.mkdir(parents=True)
+    (folder / "values.csv").write_text("row,where,value,netlist\ngain,tt,33.1,layout\n"
+                                       "model_yield,tt,100,schematic\nnoise,ss_hot,243,layout\n")
+    lines = results.table(["ocola"], tmp_path)
+    assert lines[0].startswith("Netlist of every row with a figure: extracted,")
+    assert "| gain | at least 30 dB | 33.1 dB | tt | ac |" in lines
+    exceptions = [line for line in lines if line.startswith("- ")]
+    assert exceptions == ["- model_yield: model, fitted to block runs of the extracted blocks"]

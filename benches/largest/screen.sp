@@ -10,7 +10,7 @@ OCOLA largest-draw bench, pre-trim offset of one draw
 .include @ROOT@/benches/model/fixture.inc
 
 * output held at zero by the source
-.param null_gain=1000
+.param null_gain=30
 
 .control
 set num_threads=1

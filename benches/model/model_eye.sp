@@ -22,7 +22,7 @@ nmodel inp inn outp outn comp low low dac low residual ocola
 pre_osdi ocola_model.osdi
 set num_threads=1
 save v(outp) v(outn)
-tran 10p @STOP@ 0 10p
+tran 40p @STOP@ 0 40p
 write model_eye.raw v(outp) v(outn)
 .endc
 
