@@ -1,6 +1,6 @@
 OCOLA bias mirror testbench
 * ============================================================================
-* bias.sp   Output currents of the bias against their design values
+* bias.sp   Output currents of the bias and its start-up
 * ============================================================================
 .include ../cells/ocola_bias.spice
 .include ../cells/ocola_chain.spice
@@ -23,7 +23,8 @@ OCOLA bias mirror testbench
 .csparam idac   = {ibias * 2/5 * 1.5/2 / 4}
 .csparam iload  = {ibias * 2/5 * 16/2 * 2 * 200/100}
 
-vdd   vdd   0     {vdd}
+* dc for the operating point, a 1 us ramp from zero for the start-up run
+vdd   vdd   0     dc {vdd} pwl(0 0 1u {vdd})
 iref  vdd   ibias {ibias}
 xdut  ibias nb pb nbd vcm vdd 0 ocola_bias
 
@@ -75,6 +76,20 @@ foreach error bleed_pct dac_pct load_pct
   end
 end
 print tail_pct bleed_pct dac_pct load_pct mirror_error_pct
+
+* start-up
+* largest distance of nb, pb, nbd and vcm from their operating points, 3 us
+* after a 1 us supply ramp from zero
+save nb pb nbd vcm
+tran 5n 4u
+let startup_mv = 0
+foreach node nb pb nbd vcm
+  let distance = 1000 * abs(v($node)[length(v($node)) - 1] - op1.v($node))
+  if distance > startup_mv
+    let startup_mv = distance
+  end
+end
+print startup_mv
 .endc
 
 .end
