@@ -32,9 +32,9 @@ xp1   gate  peak1 vdd   vdd   sky130_fd_pr__pfet_01v8 w={2*sw} l=0.15 nf=2
 * Multiplied kit devices also get mult, because the kit scales the mismatch
 * draw by 1/sqrt(mult) and ngspice's m alone leaves it at one unit's sigma.
 * Fingers are drawn exactly as here: pairs of 10 um, tail units of two 20 um
-* fingers (160 uA) and bleed units of one 4 um finger (about 70 uA), the same as the
-* diodes in ocola_bias. The model bins by finger width, and wider fingers
-* moved the tail current by +7 % and the bleed current by -21 %.
+* fingers (160 uA) and bleed units of one 4 um finger (80 uA), the same as
+* the replicas in ocola_bias. The model bins by finger width, and wider
+* fingers moved the tail current by +7 % and the bleed current by -21 %.
 
 .subckt ocola_stage inp inn outp outn nb pb vdd vss pnf=8 pl=0.25 tail=8 bleed=6
 
@@ -72,51 +72,50 @@ xl    out   peak0 peak1 vdd vss ocola_load nf=20 l=0.5 rw=2.85 rl=1.0  rm=5 sw=6
 .ends ocola_load1
 
 .subckt ocola_load2 out peak0 peak1 vdd vss
-* three legs of 0.93 kohm at tt
-* The legs were shortened from 1.0 um, because stage 2 peaked 0.81 dB at
-* ff_cold code 3 once the mended input switches stopped hiding it.
-xl    out   peak0 peak1 vdd vss ocola_load nf=6  l=0.5 rw=0.69 rl=0.85 rm=3 sw=0.75
+* three legs of 1.0 kohm at tt
+xl    out   peak0 peak1 vdd vss ocola_load nf=6  l=0.5 rw=0.69 rl=1.0  rm=3 sw=0.75
 .ends ocola_load2
 
 .subckt ocola_load3 out peak0 peak1 vdd vss
-* three legs of 0.77 kohm at tt, the shortest that Magic draws clean
-xl    out   peak0 peak1 vdd vss ocola_load nf=8  l=0.5 rw=0.69 rl=0.51 rm=3 sw=0.5
+* three legs of 0.81 kohm at tt
+xl    out   peak0 peak1 vdd vss ocola_load nf=8  l=0.5 rw=0.69 rl=0.61 rm=3 sw=0.5
 .ends ocola_load3
 
 .subckt ocola_load4 out peak0 peak1 vdd vss
-* one wide leg of the shortest length that Magic draws clean
-xl    out   peak0 peak1 vdd vss ocola_load nf=6  l=0.5 rw=2.85 rl=0.51 rm=1 sw=2
+* one wide leg, because the head resistance of narrow legs sets a floor
+xl    out   peak0 peak1 vdd vss ocola_load nf=6  l=0.5 rw=2.85 rl=0.61 rm=1 sw=2
 .ends ocola_load4
 
 * ----------------------------------------------------------------------------
 * Gain chain
 * ----------------------------------------------------------------------------
 * Every stage keeps Vgs(load) + Vgs(next pair) below vdd - 150 mV at ss_cold.
-* Tails are counted in units of 160 uA and include the loss from the tail's
-* own low Vds. Wire loads come from the extracted layout.
+* Tail units carry 160 uA and bleed units 80 uA at their own drain
+* voltages, because the bias makes nb and pb under replicas of stage 1.
+* Wire loads come from the extracted layout.
 
 .subckt ocola_chain gp gn outp outn injp injn nb pb peak0 peak1 vdd vss
 
 * stage 1
 * The pair is wide for noise, with gm 22 mS at gm/ID 15 at tt. Its load keeps
-* 37 % of the side current, which gives a gain of 2 against stage 2's noise.
+* 38 % of the side current, which gives a gain of 2 against stage 2's noise.
 xs1   gp    gn    injp  injn  nb pb vdd vss ocola_stage
 +     pnf=20  pl=0.25
-* 3.0 mA at tt
-+     tail=19
-* bleeds of 0.97 mA a side, so the load keeps 0.57 mA of 1.54 mA
-+     bleed=14
+* 2.9 mA at tt
++     tail=18
+* bleeds of 0.96 mA a side, so the load keeps 0.59 mA of 1.55 mA
++     bleed=12
 xl1p  injp  peak0 peak1 vdd vss ocola_load1
 xl1n  injn  peak0 peak1 vdd vss ocola_load1
 
 * stage 2
-* pair gm 19 mS at tt, sized for its share of the input noise
+* pair gm 18 mS at tt, sized for its share of the input noise
 xs2   injp  injn  mid2p mid2n nb pb vdd vss ocola_stage
 +     pnf=12  pl=0.18
-* 2.5 mA at tt
-+     tail=16
-* bleeds of 0.84 mA a side, load 0.36 mA
-+     bleed=12
+* 2.2 mA at tt
++     tail=14
+* bleeds of 0.80 mA a side, load 0.31 mA
++     bleed=10
 xl2p  mid2p peak0 peak1 vdd vss ocola_load2
 xl2n  mid2n peak0 peak1 vdd vss ocola_load2
 
@@ -124,10 +123,10 @@ xl2n  mid2n peak0 peak1 vdd vss ocola_load2
 * shortest pair, for the bandwidth of stage 2's node
 xs3   mid2p mid2n mid3p mid3n nb pb vdd vss ocola_stage
 +     pnf=12  pl=0.15
-* 2.3 mA at tt
-+     tail=15
-* bleeds of 0.83 mA a side, load 0.28 mA
-+     bleed=12
+* 2.1 mA at tt
++     tail=13
+* bleeds of 0.80 mA a side, load 0.23 mA
++     bleed=10
 xl3p  mid3p peak0 peak1 vdd vss ocola_load3
 xl3n  mid3n peak0 peak1 vdd vss ocola_load3
 
@@ -135,10 +134,10 @@ xl3n  mid3n peak0 peak1 vdd vss ocola_load3
 * small short pair, because its Miller load on stage 3 set the bandwidth
 xs4   mid3p mid3n outp  outn  nb pb vdd vss ocola_stage
 +     pnf=8   pl=0.15
-* 2.6 mA at tt
-+     tail=17
-* bleeds of 0.84 mA a side, load 0.41 mA
-+     bleed=12
+* 2.4 mA at tt
++     tail=15
+* bleeds of 0.80 mA a side, load 0.37 mA
++     bleed=10
 xl4p  outp  peak0 peak1 vdd vss ocola_load4
 xl4n  outn  peak0 peak1 vdd vss ocola_load4
 .ends ocola_chain
