@@ -2,12 +2,6 @@
 # ============================================================================
 # logic.py   Icarus testbench and reset test of ocola_cal
 # ============================================================================
-"""Compile and run the calibration logic's testbenches in Icarus.
-
-Usage: python3 benches/logic.py, from the project root, with SIGNOFF_DIR set.
-Prints 'failures = N' and 'unknown_outputs = N'. Exits non-zero when a
-compilation or a run fails, or when its output can't be read.
-"""
 
 import os
 import re

@@ -39,14 +39,14 @@ The block diagram is shown below.
     ibias o--> ocola_bias: nb (tails), pb (bleeds), nbd (DAC), vcm                  v comp
     clk, rst_n o--> ocola_cal --> short, comp_en, trim[5:0], half_step, cal_done, cal_limit
 
-The gain chain is drawn, and its layout is shown below. The other blocks are
-schematics with junction areas and estimated wire loads.
+The five analog blocks are drawn, and their layouts are shown below.
 
-.. figure:: ocola_chain_layout.png
+.. figure:: ocola_layout.png
    :width: 640px
 
-   Layout of the gain chain ocola_chain, stage 1 at the left, drawn by
-   layout/ocola_chain.tcl. The picture is made by ``make layout-png``.
+   Layouts of the termination, the gain chain (stage 1 at the left), the
+   DAC, the comparator and the bias, from left to right, each drawn by its
+   script in layout/. The picture is made by ``make layout-png``.
 
 The calibration logic is placed and routed by the stock OpenROAD flow on
 sky130hd, as shown below.
@@ -278,10 +278,10 @@ The table below gives every row of the specification and every row of
 the project's own, with the worst figure over the corners and the run that
 gave it. Where a row has several runs at tt (codes or mismatch samples), the
 typical figure is the worst of them. Rows with mismatch ran 8 fixed seeds at
-each corner, and the comparator 30. The gain chain is drawn, so every run
-that holds it simulates its extracted netlist with capacitance only, while
-the other blocks stay schematic. The last column names the netlist of each
-run. Offset and noise are referred to the input, differential. Noise is referred to the
+each corner, and the comparator 30. The five analog blocks are drawn, so
+every transistor run simulates their extracted netlists with capacitance
+only, and the wires between the blocks are estimates. The last column names
+the netlist of each run. Offset and noise are referred to the input, differential. Noise is referred to the
 open-circuit source behind 50 ohm on each side, with the source and the
 termination included. It is an estimate from .noise with the clock stopped,
 because ngspice has no periodic noise analysis and its devices are silent in

@@ -9,12 +9,14 @@ OCOLA design notes
 1. Operating point
 ==================
 
-The chain runs stage 1 at 3.0 mA, stages 2 and 3 at 2.5 and 2.3 mA and stage
-4 at 2.6 mA, from tail units of 160 uA mirrored from ibias. Each bleed unit
-carries about 70 uA. The table below gives the operating point of the whole
-ocola cell at trim 32, by an .op of the ac bench's deck with the extracted
-chain (tail Vds, vcm and supply current) and with its schematic (gm and load
-current, which need the schematic's device names).
+The chain runs stage 1 at 2.9 mA, stages 2 and 3 at 2.2 and 2.1 mA and stage
+4 at 2.4 mA, from tail units of 160 uA that the bias makes under a replica
+of stage 1, so that they carry their current at their own low Vds. Each
+bleed unit carries 80 uA. The table below gives the operating point of the
+whole ocola cell at trim 32, from scratch .op runs of the ac bench's
+fixture by ``signoff sim``, with the five blocks extracted (tail Vds, vcm and
+supply current) and with their schematics (gm and load current, which need
+the schematic's device names).
 
 .. list-table::
    :header-rows: 1
@@ -23,22 +25,22 @@ current, which need the schematic's device names).
      - tt
      - ss_cold
    * - vcm, stage 1 input common mode (V)
-     - 1.056
+     - 1.058
      - 0.928
    * - tail Vds, stages 1 / 2 / 3 / 4 (mV)
-     - 349 / 342 / 334 / 331
-     - 190 / 177 / 153 / 153
+     - 351 / 344 / 347 / 344
+     - 185 / 172 / 157 / 157
    * - stage 1 pair gm (mS)
-     - 21.6
-     - 22.7
+     - 21.7
+     - 24.2
    * - stage 1 load current, of the side's pair and DAC current (mA)
-     - 0.57 of 1.54
-     - 0.54 of 1.41
+     - 0.59 of 1.55
+     - 0.59 of 1.53
    * - supply current, operating point (mA)
-     - 11.0
-     - 9.9
+     - 10.6
+     - 10.3
 
-Every tail keeps the plan's 150 mV at ss_cold. The stage 1 load carries 37 %
+Every tail keeps the plan's 150 mV at ss_cold. The stage 1 load carries 38 %
 of its side's current, under the plan's half, see section 3.
 
 2. Design failures
@@ -59,16 +61,18 @@ back to restore the gain.
 2.2 Tails short at low Vds
 --------------------------
 
-The tails sit at 0.31 V at tt against the bias diode's 0.73 V, so they ran 6 %
-low. Each tail has more units to make up for it (stage 1 carries 129 units
-for 2.4 mA).
+The first tails sat at 0.31 V at tt against the bias diode's 0.73 V, so they
+ran 6 % low, and each tail was given more units to make up for it (stage 1
+then carried 129 units for 2.4 mA). Section 2.36 removes the cause in the
+bias.
 
 2.3 Small Rf values
 -------------------
 
 The head resistance of res_high_po (about 410 ohm at w = 0.69 um) sets a floor
-under Rf. Stage 1's 50 ohm is four w = 2.85 um legs in parallel, and stage 2's
-0.65 kohm is two legs.
+under Rf. The first stage 1 took its 50 ohm from four w = 2.85 um legs in
+parallel, and stage 2 its 0.65 kohm from two legs. Rf is still made of
+parallel legs, with the counts of cells/ocola_chain.spice.
 
 2.4 Mismatch of multiplied kit devices
 --------------------------------------
@@ -161,7 +165,7 @@ random. The comparator bench sets reltol = 1e-4. In the top bench the same
 uncertainty sits at the chain's output, where it is negligible at the input.
 
 2.14 Noise and bandwidth at the crossed ss_hot
----------------------------------------------
+----------------------------------------------
 
 With low poly at ss_hot the first build gave 314 uVrms on the noise bench and
 0.879 GHz at code 2 on the ac bench. A breakdown of that .noise run by device
@@ -356,6 +360,255 @@ steps in place of 2 mV, which leaves every printed figure of the model
 bench unchanged at tt and ff_cold, and the block runs at ff_cold take 73 s
 in CI.
 
+2.27 Series switches near threshold
+-----------------------------------
+
+The series switches sat with their source at vcm over a grounded body, so
+body effect left them near threshold with the gate at vdd. An .op of the
+schematic gave 104 ohm at ss_cold and 87 ohm at ss_hot (1/gds), where the
+cell's comment claimed 19 and 28 ohm. The switches and the shorting nfets now
+sit in p-wells over a deep n-well, with the wells at vcm. That gave 20.6 and
+29.9 ohm with the old 24 fingers, and the switches were widened to 28 fingers
+of 11 um for 17.6 and 25.6 ohm. Once the switches stopped rolling off the
+pins, the chain peaked 1.53 dB at ff_cold code 3 from the pins (1.60 dB from
+the gates). Two recorded attempts brought it back, judged by ``signoff sim``
+of the ac bench on the extracted chain with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Peaking, ff_cold code 3 (dB)
+     - Bandwidth from the source, ss_hot code 2 (GHz)
+   * - 0
+     - mended switches alone
+     - 1.533
+     - 1.155
+   * - 1
+     - load 3 legs from 0.61 to 0.51 um
+     - 1.403
+     - 1.140
+   * - 2
+     - load 2 legs from 1.0 to 0.85 um
+     - 1.215
+     - 1.122
+
+The accurate bias of section 2.36 later moved every stage's currents, and the
+loads were tuned again in section 2.37.
+
+2.28 Return loss of the drawn termination
+-----------------------------------------
+
+Both 308 um switch gates first hung on one node, open, so the differential
+signal saw their whole gate capacitance, and the schematic gave 13.4 dB of
+return loss at 1.25 GHz at tt. Each gate is now fed through 10 kohm, so that
+above about 30 MHz it follows its channel (16.9 dB on the schematic). With
+one shared p-well on vcm the extracted cell gave 15.35 dB at ss_cold,
+because the switches' junctions loaded the pins through the well. Each side
+now has a p-well of its own fed from vcm through 10 kohm, and a 40 um clamp
+on close holds it at vcm during calibration. The drawing first put 59 fF of
+metal across the open switch, which carried data to gp during calibration.
+Metal1 on the lower half of the gp columns and the upper half of the inp
+columns cut it to 26 fF, and the shorting nfets were widened from 20 to
+60 um. Magic's full rules want 0.35 um of bare resistor body, which the
+termination legs reach at l = 0.51 um, so each side is 50.8 ohm at tt.
+
+2.29 Bandwidth referred to the pins
+-----------------------------------
+
+The bandwidth row was measured on (outp - outn)/(inp - inn), while the eye
+and noise rows are referred to the source behind 50 ohm. From the source the
+last sign-off design gave 1.018 GHz at ss_hot code 2, so the stretch of
+1.1 GHz was not met although this file said so. The ac bench now takes the
+bandwidth from (outp - outn)/(sp - sn), normalised to its value at 1 MHz,
+and prints the pins' figure beside it (bw_pins_ghz). Gain and peaking stay
+referred to the pins, because the pin pole would hide the chain's own
+peaking from the source.
+
+2.30 Breakpoints of a quiet PRBS source
+---------------------------------------
+
+The top bench took about 110 ps steps through its whole run, also during
+the ramps, where its 400 ps limit should have held. Its PRBS7 PWL source ran
+from time zero and was only multiplied by zero outside the data windows, so
+each of its edges set breakpoints. The source now starts at the data window
+(prbs_delay), the mismatch samples calibrate with the source quiet, and the
+clock starts two edges before rst_n rises. A ``signoff sim`` of the top bench
+at tt then took 12,853 time points and 72 s in place of 36,596 points and
+192 s, with the same offsets and trim. The case of data through calibration
+is the nominal run of the row offset_isolation, with 2.0 Vpp on the source.
+The power-up bench carries no data now and took 40 s in place of 285 s.
+With a 400 ps step limit in place of 5 ps the eye bench gave 0.9808 UI
+against 0.9772 UI at tt, and the model bench's PRBS15 eye at a 40 ps limit
+gave 0.9908 UI against 0.9910 UI at 10 ps.
+
+2.31 Screening the largest draw
+-------------------------------
+
+The offset rows of the top bench reached no large draw, because signoff
+gives the 8 samples of every corner the same seeds, and the largest of them
+was 2.43 mV (1.6 sigma). The largest-draw bench (ocola/largest.py) screens
+300 seeds by their pre-trim offset and calibrates the largest on the
+transistors. Its first screen took a DC sweep of the input for each seed,
+which needed gmin stepping at every point at ff_cold and took 16 s a seed. A
+source that drives the input against the output (null_gain) now finds the
+offset in one operating point, 1.5 s a seed. The calibration run checks that
+its own pre-trim ramp agrees with the screen within 0.1 mV, so that both runs
+are known to draw the same devices.
+
+2.32 Outputs of unequal capacitance
+-----------------------------------
+
+The layout section called the output routes mirror images, while the
+extraction gave outp 26.45 fF and outn 27.87 fF. The n side of each stage
+output jogs between two metal4 levels to pass its own feed, and the last core
+and load couple outn more strongly to the tail and to pb. outp now widens over
+a vss plate in metal3 past the last feed, which gives 27.92 fF and 27.94 fF
+(``signoff extract``). The inner stage outputs still carry 3.2 to 4.6 fF more
+on the n side, which costs each stage a few percent of its common-mode
+rejection and nothing of the rows.
+
+2.33 Drawing the DAC
+--------------------
+
+The units first shared drains in continuous rows, which left bit 0 and the
+half unit without partners at the centre. Units are now pairs that share
+only a source, 0.3 um apart, so any two bits can be neighbours. The left
+substrate ring cut the outer contact of the end dummies (an LVS open), and
+the dummies now start 0.35 um inside it. The half-step pair at L = 1 um is
+2.87 um wide, and the column pitch was raised from 2.0 to 2.5 um. In the
+inverters the generator's well reached 0.5 um below the pfet, and the n and
+p diffusions were moved 1.0 um apart. Via centres off the 5 nm grid rounded
+the pad and the cut apart in the 48-unit fault copy, so they are snapped
+first. The extracted outputs carry 4.98 fF on outp and 5.79 fF on outn.
+Swapping the two lines at the centre column cut the difference to 0.6 fF but
+added about 1 fF to each, so it was not kept.
+
+2.34 Drawing the comparator
+---------------------------
+
+The first extraction gave a systematic offset of 1.8 mV (mean of 30 samples,
+against 0.01 mV on the schematic). The tail line ran beside p only, q's line
+was shorter than p's, and x and y took different tracks. The tail line now
+runs between p and q, q's line mirrors p's, and x and y alternate between the
+upper and lower track in each channel, which leaves 0.57 to 0.65 mV over the
+corners. About 2.6 mV of offset follows from each femtofarad of extra
+capacitance on p. The comparator's ramp bench was shortened from 5 to 2.5 us
+with the same final step of 0.01 mV a decision, which gave 2.9340 mV against
+2.9353 mV over 30 samples at tt.
+
+2.35 Comparator latch at its metastable balance
+-----------------------------------------------
+
+With all blocks drawn, the stability bench at ff_cold took 605 s of CPU for
+1 ns, against 4.6 s with the comparator's schematic. The operating point put
+the comparator's SR latch, which holds its state while the clock is gated,
+on its metastable balance (state and stateb at 0.90 V), and the extracted
+latch's small asymmetry made it resolve in the transient at a crawl. The
+amplifier's fixture now sets the latch low by a .nodeset, and the 14 ns run
+took 18.7 s.
+
+2.36 Bias mirrors against their loads
+-------------------------------------
+
+The drawn bias missed its row by far. The bias bench loads each output with
+the device that uses it at its real drain voltage (a tail unit under its
+share of the stage 1 pair, the 14 bleed units of one stage 1 side at the
+stage output, bit 5's 32 DAC units at 0.8 V, a stage 1 load on vcm), and gave
+-16.6 % at tt and -26.0 % at ss_cold over 8 samples. The tail diode ran at
+its Vgs of about 0.75 V while the chain's tails run at 0.19 to 0.41 V, and
+the pb replica's input device sat in triode under a diode at pb. The chain's
+sizes had absorbed both errors. Three attempts followed, judged on the bias
+bench (8 samples) and on the ac and noise benches of the whole circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Bias row, tt / ss_hot / ss_cold / ff_cold (%)
+     - Gain ss_hot (dB), bandwidth ss_hot (GHz), peaking ff_cold code 3 (dB)
+   * - 0
+     - bias as first drawn
+     - -16.6 / -18.4 / -26.0 / -16.6
+     - 33.55, 1.155, 1.087
+   * - 1
+     - tail diode under an input replica at vcm, vcm's sink from a plain
+       diode of its own, bleed replica level-shifted
+     - +8.3 / +5.9 / -9.6 / +10.7
+     - 37.68, 0.999, 0.382
+   * - 2
+     - vcm's sink on nb under replicas at vcm, longer reference and pfet
+       mirrors
+     - +6.3 / +4.7 / -6.1 / +8.0 (schematic), -4.1 / -4.1 / -5.6 / -5.1
+       (extracted)
+     - 37.61, 0.995, 0.330
+
+Attempt 2 was kept. A sink straight from vcm latched at power-up (vcm at
+0.44 V and the tails off), because a high nb held vcm down, and the replicas
+over the sink limit it while vcm is low. The bias bench's start-up run ramps
+the supply from zero and finds every output within 1 uV of its operating
+point 3 us later, at every corner. In the drawing, a four-finger device at
+L = 0.25 um came out of the generator with its gate pads on alternate sides
+and left two gates open, so the replicas are single fingers mirrored in
+pairs. The follower that holds the bleed replica's drain near vcm first
+left it 0.26 V too high at w = 0.5 um, which ran the chain's bleeds 6 % high,
+and it is now 1.5 um wide.
+
+2.37 Chain on the accurate bias
+-------------------------------
+
+With tail and bleed units at their full 160 and 80 uA the loads carried less
+current, so the gain rose by 4 dB and the bandwidth at ss_hot fell to
+0.995 GHz. The tail and bleed counts were scaled back to the currents the
+chain was sized for, and the loads' Rf was raised again where the peaking
+allowed. Each step was judged by ``signoff sim`` of the ac bench with the five
+blocks extracted. The tail Vds at ss_cold is from a scratch .op.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tails / bleeds, stages 1 to 4
+     - Rf legs, loads 2 / 3 / 4 (um)
+     - Bandwidth ss_hot (GHz)
+     - Peaking ff_cold code 3 (dB)
+     - Gain at ff, 85 C, 1.71 V (dB)
+   * - 18/12, 15/10, 14/10, 16/10
+     - 0.85 / 0.51 / 0.51
+     - 1.271
+     - 1.45
+     - 29.60
+   * - 18/12, 15/10, 14/12, 16/12
+     - 0.85 / 0.51 / 0.51
+     - 0.913
+     - 0.24
+     - 33.62
+   * - 18/12, 15/10, 14/10, 15/10
+     - 0.85 / 0.51 / 0.51
+     - 1.241
+     - 1.35
+     - 29.98
+   * - 18/12, 15/10, 13/10, 15/10
+     - 0.85 / 0.51 / 0.51
+     - 1.128
+     - 0.92
+     - 30.75
+   * - 18/12, 14/10, 13/10, 15/10
+     - 0.85 / 0.51 / 0.51
+     - 1.072
+     - 0.61
+     - 31.30
+   * - 18/12, 14/10, 13/10, 15/10
+     - 1.0 / 0.61 / 0.61
+     - 1.108
+     - 0.94
+     - 31.30
+
+The fourth step left stage 3's tail at 147 mV at ss_cold, under the plan's
+150 mV, because stage 2's output sat lower, and stage 2 lost a tail unit in
+the fifth. The last step is the design.
+
 3. Budgets not yet met
 ======================
 
@@ -422,25 +675,66 @@ sign-off run's values (bench load, tt).
 5. Layout
 =========
 
-The chain is drawn by layout/ocola_chain.tcl with the kit's device generators
-in Magic, and the load block of each stage by layout/ocola_load.tcl. The
-scripts read every size from cells/ocola_chain.spice, so a resize redraws by
-itself, and ``make layout`` writes build/layout/ocola_chain.gds. Each stage is
-a column with its load block over its pair and tail, stage 1 at the left.
+Each analog block is drawn by a script of its own in layout/ with the kit's
+device generators in Magic, and layout/draw.tcl holds the primitives that
+every script shares (rectangles, vias, taps, placement and the top cell).
+The scripts read their sizes from the block's schematic, so a resize
+redraws by itself, and ``make layout`` writes build/layout/CELL.gds for every
+block that a configuration names. The table below gives each block's size
+and the matching drawn.
 
-Each pair is one row of ABBA groups of four 10 um fingers a side, with a
-dummy at each end on the tail net. The tail units sit in a row under the
-pair, with vss dummies at the ends and a substrate ring, and each unit
-reaches the tail line through its own contacts and via. Each load block holds
-the outn half and its mirror image: the bleed in its n-well, a substrate tie
-strip, the load fingers between dummies, the Rf legs side by side with a
-dummy leg at each end, and the shunts under an n-well tie bar. The outputs
-rise in metal 3 to the load pins and run in metal 4 to the next gates, as
-mirror images. The final chain is 168 um by 82 um, and the extracted netlist
-holds 552 devices with its capacitance. drc (Magic's full rules and the
-kit's KLayout deck) and lvs pass in ``signoff run signoff/ocola_chain.toml``.
+.. list-table::
+   :header-rows: 1
 
-The picture doc/ocola_chain_layout.png is made by ``make layout-png``.
+   * - Block
+     - Size (um)
+     - Matching
+   * - ocola_term
+     - 60.7 x 43.6
+     - termination legs side by side between dummy legs, the switches of
+       the two sides mirrored about the centre line, each side's switches in
+       a p-well of its own over one deep n-well
+   * - ocola_chain
+     - 158.9 x 81.5
+     - pairs in ABBA groups with dummies, tails under their pairs, the two
+       loads of a stage and their Rf legs mirrored
+   * - ocola_dac
+     - 47.8 x 37.7
+     - 8 x 8 unit array in common centroid (bit 5 on one checkerboard, bit 4
+       on half of the other, bits 1 to 3 in pairs mirrored through the
+       centre, bit 0 and the half unit at the centre), dummy rows and end
+       units, steering pairs as two-finger devices about the bit's node
+   * - ocola_comp
+     - 16.1 x 26.3
+     - input pair in one row D A A B B B B A A D, latch, precharge and
+       inverters mirrored about the centre line
+   * - ocola_bias
+     - 94.0 x 78.6
+     - every mirror interdigitated with its diode in rows with dummies at
+       the ends, replicas as single fingers mirrored in pairs, the two vcm
+       capacitors with their top plates meeting in the middle
+
+In the chain, each stage is a column with its load block over its pair and
+tail, stage 1 at the left. Each pair is one row of ABBA groups of four 10 um
+fingers a side, with a dummy at each end on the tail net. The tail units sit
+in a row under the pair, with vss dummies at the ends and a substrate ring,
+and each unit reaches the tail line through its own contacts and via. Each
+load block holds the outn half and its mirror image: the bleed in its
+n-well, a substrate tie strip, the load fingers between dummies, the Rf legs
+side by side with a dummy leg at each end, and the shunts under an n-well tie
+bar. The outputs rise in metal 3 to the load pins and run in metal 4 to the
+next gates. The n side jogs between two metal4 levels to pass its own feed,
+so the inner outputs are not mirror images (section 2.32), and outp widens
+over a vss plate at the chain's output so that both outputs carry the same
+capacitance.
+
+Every block has a configuration of its own in signoff/, of kind analog,
+whose drc (Magic's full rules and the kit's KLayout deck), lvs and row run
+on its extracted netlist, and signoff/ocola.toml gives every block its
+layout, so every row of the amplifier runs on the five extracted blocks. The
+wires between the blocks are still the estimates of cells/ocola.spice. The
+picture doc/ocola_layout.png of the five blocks is made by ``make
+layout-png``.
 
 6. Crossings
 ============
@@ -599,17 +893,18 @@ termination, the pin capacitance and the capacitance behind the switches
 load the pins, and a first-order pole carries the pins to the gates, which
 short ties to zero. The input-referred offset adds at the gates. Each stage
 limits as vl tanh(a x / vl) and then filters through its load's pole pair
-and peaking zero and the next node's real pole. The DAC adds its level at
-code 0, each bit's step and the half step at stage 1's output, and a port
-gives the input-referred state of stage 1 (the residual). The comparator is
+and peaking zero and the next node's real pole. The DAC's level at stage 1's
+output enters at the port dac. The model card carries it as a table of the
+trim code, taken from the transistors at every code, so the model sees each
+carry's DNL, and adds the half step. A port gives the input-referred state
+of stage 1 (the residual). The comparator is
 a tanh of the output plus its own offset, sampled by an XSPICE flip-flop on
 the falling clock edge while comp_en is high. The real rtl/ocola_cal.sv runs
 in Icarus through d_cosim, so the model holds no cross, timer or transition.
 
 The model bench (ocola/model.py, decks in benches/model) fits every
-parameter at the corner that it is given. Its block runs hold the
-extracted chain with the other blocks as schematics, a 50 ohm source a side
-and 50 fF a side, trim 32.
+parameter at the corner that it is given. Its block runs hold the five
+extracted blocks, a 50 ohm source a side and 50 fF a side, trim 32.
 
 .. list-table::
    :header-rows: 1
@@ -625,8 +920,8 @@ and 50 fF a side, trim 32.
    * - limiting level of each stage
      - DC sweep of the gates over +-0.3 V in 5 mV steps, half the swing at
        the ends
-   * - DAC level at code 0, bit steps, half step
-     - .op at code 0, with each bit alone and with half_step alone
+   * - DAC level at every code, half step
+     - DC sweep of the trim code from 0 to 63, with half_step low and high
    * - offset sigma
      - .op of the schematic (gm, W, L and m of every pair, load and bleed),
        and a transient of an evaluating comparator

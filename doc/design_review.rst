@@ -204,3 +204,108 @@ finding now, on the extracted chain.
        fingers as the matching allows, and the stability bench steps at
        5 ps.
      - CI's wall time and the CPU table of the design notes, section 7.
+
+4. Review of the signed-off design and of the second phase
+==========================================================
+
+The signed-off design was read again (netlists, benches, layout script and
+measurement code), and the plan's second phase was reviewed by hand
+calculation before any of it was built. The table below gives each finding
+and the run that covers it now, with every analog block drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The series input switches sat near threshold, with their source at
+       vcm over a grounded body: 104 ohm at ss_cold and 87 ohm at ss_hot
+       from an .op, not the 19 to 28 ohm of the cell's comment. They hid
+       the chain's own peaking of 1.6 dB at ff_cold code 3.
+     - high
+     - Switches in p-wells over a deep n-well, the wells at vcm, 28 fingers
+       of 11 um. Loads retuned for peaking (design notes, sections 2.27 and
+       2.37).
+     - row term_series of the termination's configuration at ss_cold and
+       ss_hot, extracted. peaking row at every code and corner.
+   * - D2
+     - The bandwidth row was referred to the pins and the eye and noise to
+       the source, and from the source the stretch was missed.
+     - medium
+     - Bandwidth measured from the source and normalised at 1 MHz, gain and
+       peaking from the pins.
+     - ac bench, rows bandwidth and bandwidth_stretch.
+   * - D3
+     - The offset rows reached no large pre-trim draw, and DNL was printed
+       at mid-scale alone.
+     - medium
+     - A bench screens 300 seeds and calibrates the largest on the
+       transistors. The DAC's level at every code comes from the
+       transistors into the model, and DNL is taken at every transition.
+     - row offset_largest at ff_cold and ss_hot (largest bench). rows dac_dnl
+       and dac_dnl_corners of the DAC's configuration. model bench,
+       model_yield row.
+   * - D4
+     - outn carried 1.4 fF more than outp.
+     - low
+     - outp widens over a vss plate at the chain's output. The inner stage
+       outputs still differ by 3 to 5 fF (design notes, section 2.32).
+     - extracted chain netlist (``signoff extract``).
+   * - D5
+     - One CI run cost 173 CPU minutes, and the eye bench stepped at 5 ps.
+     - medium
+     - Quiet calibration for the mismatch samples, data through calibration
+       as a nominal run, PRBS sources that start at their window, eyes over
+       two PRBS7 periods at a 400 ps step limit.
+     - ``time .ci/run`` on a clean clone and the CPU table, design notes
+       section 7.
+   * - D6
+     - ``make top`` failed on a fresh clone, because it built no layout.
+     - low
+     - ``make top`` and ``make sim`` build every layout that a configuration
+       names, and CI runs ``make top`` first.
+     - .ci/run.
+   * - S1
+     - A LOS window of 32 decisions with a quarter of them as hits gives a
+       false los every 1.2 ms with strong data.
+     - high
+     - Windows of 256 decisions, present at 8 hits or more.
+     - not built yet (signoff/pending, los rows).
+   * - S2
+     - A background loop with a clock locked to the data random-walks the
+       trim with a three-sigma dead band.
+     - high
+     - Windows of 65,536 decisions with a six-sigma dead band.
+     - not built yet (signoff/pending, bg_locked).
+   * - S3
+     - A trim move from 31 to 32 under live data puts 5 mV at the pins for
+       80 ps through bit skew.
+     - high
+     - Trim bits retimed at the DAC by one register on one clock branch.
+     - not built yet (signoff/pending, function_modes and eye_modes).
+   * - S4
+     - The second phase lengthens the top bench, which was already most of
+       CI's time.
+     - high
+     - As D5.
+     - ``time .ci/run`` and the CPU table, design notes section 7.
+   * - S5
+     - A trim move shifts stage 2's output and a DC-coupled LOS comparator's
+       zero by up to 3.6 dB.
+     - medium
+     - LOS comparator AC-coupled to stage 2 with a corner under 1 MHz.
+     - not built yet (signoff/pending, los_threshold).
+
+The drawing of the blocks also changed the bias. Its mirrors had run the
+chain's tails 6 to 15 % and its bleeds 13 to 23 % under their design
+currents, because the diodes ran at other drain voltages than their copies,
+and the chain's sizes had absorbed the errors. The bias now makes nb and pb
+under replicas of stage 1, and the chain's counts were scaled to the currents
+it was sized for (design notes, sections 2.36 and 2.37). The rows
+bias_mirror_error, bias_mirror_error_corners and bias_startup of the bias's
+configuration cover it.

@@ -2,7 +2,6 @@
 # ============================================================================
 # run.py   Stock OpenROAD flow and routed timing of ocola_cal
 # ============================================================================
-# Usage: python3 flow/run.py [WORK]   (default $SIGNOFF_DIR, else build/flow)
 
 import os
 import re

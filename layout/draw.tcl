@@ -7,6 +7,7 @@
 
 namespace eval draw {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    namespace export snap box_to rect
 }
 
 # ----------------------------------------------------------------------------

@@ -5,8 +5,10 @@
 source [file join [file dirname [file normalize [info script]]] ocola_load.tcl]
 
 # Everything below lives in its own namespace, so that helpers named like
-# Magic's commands (grid, wire, path) shadow neither Magic nor the load script.
+# Magic's commands (wire, path) shadow neither Magic nor the load script.
 namespace eval ocola_chain {
+
+namespace import ::draw::snap ::draw::rect
 
 variable root   [file dirname [file dirname [file normalize [info script]]]]
 variable outdir [file join $root build layout]
@@ -112,17 +114,8 @@ proc read_stages {path} {
 # Magic's internal units stay in force throughout. The generators draw other
 # shapes when `units microns` is set.
 
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
 proc label_at {text layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     label $text c $layer
 }
 
@@ -135,8 +128,8 @@ proc to_um {values} {
 # check_wiring.
 proc wire {net layer x1 y1 x2 y2} {
     variable wiring
-    set box [list [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]]
+    set box [list [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]]
     rect $layer {*}$box
     if {$layer in {metal3 metal4 via2 via3}} {
         lappend wiring [list $net $layer {*}$box]
@@ -187,7 +180,7 @@ proc ptap {x1 y1 x2 y2} {
 }
 
 proc place_cell {name x y} {
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     getcell $name child 0 0
 }
 
@@ -220,8 +213,8 @@ proc unit {model w l side} {
     select area ndiff
     lassign [to_um [select bbox]] x1 y1 x2 y2
     select clear
-    set geometry [dict create name $name x1 [grid $x1] y1 [grid $y1] \
-        pitch [grid [expr {($x2 - $x1 - 0.29) / 2.0}]] height [grid [expr {$y2 - $y1}]]]
+    set geometry [dict create name $name x1 [snap $x1] y1 [snap $y1] \
+        pitch [snap [expr {($x2 - $x1 - 0.29) / 2.0}]] height [snap [expr {$y2 - $y1}]]]
     dict set units $key $geometry
     return $geometry
 }
@@ -389,15 +382,15 @@ proc draw_core {cell stage} {
     set tp [dict get $mirror pitch]
     set pair_span [expr {2 * [llength $pair] * $pp + 0.29}]
     set tail_span [expr {2 * [llength $tails] * $tp + 0.29}]
-    set width  [grid [expr {2.0 * (max($pair_span / 2.0 + 1.3, $tail_span / 2.0) + 2.1)}]]
+    set width  [snap [expr {2.0 * (max($pair_span / 2.0 + 1.3, $tail_span / 2.0) + 2.1)}]]
     set middle [expr {$width / 2.0}]
-    set px0    [grid [expr {$middle - $pair_span / 2.0 + 0.145}]]
-    set tx0    [grid [expr {$middle - $tail_span / 2.0 + 0.145}]]
+    set px0    [snap [expr {$middle - $pair_span / 2.0 + 0.145}]]
+    set tx0    [snap [expr {$middle - $tail_span / 2.0 + 0.145}]]
     set pxs    [row_contacts $pair $px0]
     set txs    [row_contacts $tails $tx0]
     set yt     2.5
-    set yp     [grid [expr {$yt + $wt + 2.65}]]
-    set height [grid [expr {$yp + $wp + 1.3}]]
+    set yp     [snap [expr {$yt + $wt + 2.65}]]
+    set height [snap [expr {$yp + $wp + 1.3}]]
 
     cellname create $cell
     load $cell
@@ -421,9 +414,9 @@ proc draw_core {cell stage} {
     # pair lines: outp on top, tail in the middle, outn below
     set h  [expr {min(1.0, ($wp - 1.1) / 3.0)}]
     set ht [expr {min(2.0, $wp - 1.1 - 2.0 * $h)}]
-    set outp_y  [list [grid [expr {$yp + $wp - 0.15 - $h}]] [grid [expr {$yp + $wp - 0.15}]]]
-    set ptail_y [list [grid [expr {$yp + ($wp - $ht) / 2.0}]] [grid [expr {$yp + ($wp + $ht) / 2.0}]]]
-    set outn_y  [list [grid [expr {$yp + 0.15}]] [grid [expr {$yp + 0.15 + $h}]]]
+    set outp_y  [list [snap [expr {$yp + $wp - 0.15 - $h}]] [snap [expr {$yp + $wp - 0.15}]]]
+    set ptail_y [list [snap [expr {$yp + ($wp - $ht) / 2.0}]] [snap [expr {$yp + ($wp + $ht) / 2.0}]]]
+    set outn_y  [list [snap [expr {$yp + 0.15}]] [snap [expr {$yp + 0.15 + $h}]]]
     set outp [list [expr {[lindex $pxs 3] - 0.3}] [lindex $outp_y 0] [expr {[lindex $pxs end-3] + 0.3}] [lindex $outp_y 1]]
     set outn [list [expr {[lindex $pxs 3] - 0.3}] [lindex $outn_y 0] [expr {[lindex $pxs end-3] + 0.3}] [lindex $outn_y 1]]
     rect metal2 {*}$outp
@@ -447,8 +440,8 @@ proc draw_core {cell stage} {
 
     # tail row lines: tail on top, vss below
     set ht [expr {min(2.5, ($wt - 0.8) / 2.0)}]
-    set ttail_y [list [grid [expr {$yt + $wt - 0.15 - $ht}]] [grid [expr {$yt + $wt - 0.15}]]]
-    set vss_y   [list [grid [expr {$yt + 0.15}]] [grid [expr {$yt + 0.15 + $ht}]]]
+    set ttail_y [list [snap [expr {$yt + $wt - 0.15 - $ht}]] [snap [expr {$yt + $wt - 0.15}]]]
+    set vss_y   [list [snap [expr {$yt + 0.15}]] [snap [expr {$yt + 0.15 + $ht}]]]
     rect metal2 [expr {min($strap_left, [lindex $txs 0] - 0.3)}] [lindex $ttail_y 0] \
         [expr {max($strap_right, [lindex $txs end] + 0.3)}] [lindex $ttail_y 1]
     rect metal2 0.3 [lindex $vss_y 0] [expr {$width - 0.3}] [lindex $vss_y 1]
@@ -471,7 +464,7 @@ proc draw_core {cell stage} {
     }
 
     # substrate ring around the tail row
-    set ym [grid [expr {$yt + $wt + 0.45}]]
+    set ym [snap [expr {$yt + $wt + 0.45}]]
     ptap 0.3 0.3 [expr {$width - 0.3}] 1.1
     ptap 0.3 $ym [expr {$width - 0.3}] [expr {$ym + 0.8}]
     ptap 0.3 0.3 1.1 [expr {$ym + 0.8}]
@@ -611,7 +604,7 @@ set core_top [expr {$core_y + [tcl::mathfunc::max {*}[lmap core $cores {dict get
 set p_level  [expr {$core_top + 0.8}]
 set n_in     [expr {$core_top + 2.3}]
 set n_out    [expr {$core_top + 3.8}]
-set load_y   [grid [expr {$core_top + 4.8}]]
+set load_y   [snap [expr {$core_top + 4.8}]]
 set load_top [expr {$load_y + [tcl::mathfunc::max {*}[lmap load $loads {dict get $load height}]]}]
 set bus_y    [dict create pb [expr {$load_top + 1.2}] peak1 [expr {$load_top + 2.2}] \
     peak0 [expr {$load_top + 3.2}] vdd [expr {$load_top + 5.0}]]
@@ -622,10 +615,10 @@ set columns {}
 set x $margin
 foreach core $cores load $loads {
     set column [expr {max([dict get $core width], [dict get $load width])}]
-    set middle [grid [expr {$x + $column / 2.0}]]
+    set middle [snap [expr {$x + $column / 2.0}]]
     lappend columns [dict create middle $middle left $x right [expr {$x + $column}] \
-        core_x [grid [expr {$middle - [dict get $core width] / 2.0}]] \
-        load_x [grid [expr {$middle - [dict get $load width] / 2.0}]]]
+        core_x [snap [expr {$middle - [dict get $core width] / 2.0}]] \
+        load_x [snap [expr {$middle - [dict get $load width] / 2.0}]]]
     set x [expr {$x + $column + $gap}]
 }
 set width [expr {$x - $gap + $margin}]
@@ -678,7 +671,7 @@ foreach core $cores load $loads column $columns {
     set rises {}
     foreach net [list $out_p $out_n] side {outp outn} level [list $p_level $n_out] {
         lassign [lindex [lsort -real -index 1 [pin_boxes $load $side $lx $load_y]] 0] px1 py1 px2 py2
-        set x [grid [expr {($px1 + $px2) / 2.0}]]
+        set x [snap [expr {($px1 + $px2) / 2.0}]]
         lassign [dict get $core $side] x1 y1 x2 y2
         if {![inside $x [expr {$cx + $x1}] [expr {$cx + $x2}] 0.4]} {
             error "ocola_chain: stage [expr {$index + 1}] $side pin at $x is off the pair's drain line"
@@ -765,10 +758,10 @@ foreach core $cores load $loads column $columns {
     foreach pin [pin_boxes $load vss $lx $load_y] {
         lassign $pin x1 y1 x2 y2
         if {$x2 - $x1 >= $y2 - $y1} {
-            set x [grid [expr {($x1 + $x2) / 2.0 < $centre ? $x1 + 0.35 : $x2 - 0.35}]]
+            set x [snap [expr {($x1 + $x2) / 2.0 < $centre ? $x1 + 0.35 : $x2 - 0.35}]]
             set y [expr {($y1 + $y2) / 2.0}]
         } else {
-            set x [grid [expr {($x1 + $x2) / 2.0}]]
+            set x [snap [expr {($x1 + $x2) / 2.0}]]
             set y [expr {$y1 + 0.35}]
         }
         drop vss 2 3 $x $y
@@ -779,7 +772,7 @@ foreach core $cores load $loads column $columns {
     set bus [dict get $bus_y vdd]
     foreach pin [pin_boxes $load vdd $lx $load_y] {
         lassign $pin x1 y1 x2 y2
-        set x [grid [expr {($x1 + $x2) / 2.0}]]
+        set x [snap [expr {($x1 + $x2) / 2.0}]]
         drop vdd 2 3 $x [expr {$y2 - 0.35}]
         path vdd metal3 0.5 $x [expr {$y2 - 0.35}] $x $bus
         drop vdd 3 4 $x $bus
@@ -788,9 +781,9 @@ foreach core $cores load $loads column $columns {
     # bleed gates and peaking codes
     foreach net {pb peak1 peak0} {
         lassign [lindex [pin_boxes $load $net $lx $load_y] 0] x1 y1 x2 y2
-        set x [grid [expr {($x1 + $x2) / 2.0}]]
-        set y [grid [expr {($y1 + $y2) / 2.0}]]
-        set tx [grid [expr {$middle + [dict get $track $net]}]]
+        set x [snap [expr {($x1 + $x2) / 2.0}]]
+        set y [snap [expr {($y1 + $y2) / 2.0}]]
+        set tx [snap [expr {$middle + [dict get $track $net]}]]
         set bus [dict get $bus_y $net]
         drop $net 2 4 $x $y
         path $net metal4 0.5 $x $y $tx $y

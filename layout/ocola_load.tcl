@@ -2,34 +2,20 @@
 # ocola_load.tcl   Load block of one gain-chain stage
 # ============================================================================
 
-namespace eval ocola_load {}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
+namespace eval ocola_load {
+    namespace import ::draw::snap ::draw::box_to ::draw::rect
+}
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-proc ocola_load::snap {value} {
-    expr {round($value / 0.005) * 0.005}
-}
-
 proc ocola_load::number {value} {
     set text [format %.3f [snap $value]]
     regsub {\.?0+$} $text {} text
     return $text
-}
-
-proc ocola_load::box_to {x1 y1 x2 y2} {
-    set corners {}
-    foreach value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-                        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {
-        lappend corners [format %.3fum [snap $value]]
-    }
-    box values {*}$corners
-}
-
-proc ocola_load::rect {layer x1 y1 x2 y2} {
-    box_to $x1 $y1 $x2 $y2
-    paint $layer
 }
 
 # Metal1 gets the via's extra overlap along y, metal2 along x

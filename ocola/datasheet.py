@@ -1,15 +1,6 @@
 # ============================================================================
 # datasheet.py   Datasheet tables and curves from a sign-off run
 # ============================================================================
-"""Generate the datasheet's tables and curves from a sign-off run.
-
-Usage: python3 -m ocola.datasheet DOCUMENT [--run FOLDER] [--model FOLDER]
-
-DOCUMENT is doc/datasheet.rst. Only the text between its generated-block
-markers is replaced, and the figures are written into a folder named
-datasheet beside it. FOLDER of --run defaults to build/signoff, and --model
-defaults to the model bench's runs in FOLDER/ocola/spec/model.
-"""
 
 import argparse
 import csv
@@ -684,7 +675,7 @@ def generate(document, run_path, model_folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ocola.datasheet", description=__doc__.split("\n\n")[0])
+    parser = argparse.ArgumentParser(prog="python3 -m ocola.datasheet", description="Datasheet tables and curves from a sign-off run")
     parser.add_argument("document", type=Path)
     parser.add_argument("--run", type=Path, default=ROOT / "build/signoff")
     parser.add_argument("--model", type=Path, help="folder of the model bench's draws, one folder a corner")

@@ -1,11 +1,6 @@
 # ============================================================================
 # largest.py   Calibration of the largest of many mismatch draws
 # ============================================================================
-"""Screen mismatch seeds by their pre-trim offset, then calibrate the largest.
-
-A command bench: it reads SIGNOFF_HEADER and SIGNOFF_NETLIST and works in
-SIGNOFF_DIR.
-"""
 
 import os
 import re

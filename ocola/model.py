@@ -1,12 +1,6 @@
 # ============================================================================
 # model.py   Model bench: fit, calibration yield and eye
 # ============================================================================
-"""Fit the Verilog-A model from block runs at one corner and judge it.
-
-Run by signoff as a command bench from the project's root, with
-SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_CORNER
-set. Prints bw_error_pct, cal_yield_pct, eye_ui and offset_sigma_mv.
-"""
 
 import math
 import os

@@ -1,11 +1,6 @@
 # ============================================================================
 # post.py   Figures of the benches from their raw files
 # ============================================================================
-"""Print a bench's figures as 'name = number' from the raw file of its run.
-
-Usage: python3 -m ocola.post BENCH [FOLDER]
-FOLDER defaults to $SIGNOFF_DIR, the run folder of the sign-off tool.
-"""
 
 import os
 import re
@@ -18,6 +13,7 @@ from . import measure, raw
 from .prbs import UNIT, prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
+USAGE = "usage: python3 -m ocola.post BENCH [FOLDER], FOLDER by default $SIGNOFF_DIR"
 PERIOD = 127
 
 
@@ -209,7 +205,7 @@ BENCHES = {"ac": ac, "stability": stability, "eye": eye, "noise": noise, "top": 
 
 def main():
     if len(sys.argv) not in (2, 3) or sys.argv[1] not in BENCHES:
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)
     folder = Path(sys.argv[2] if len(sys.argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
     if not str(folder) or not folder.is_dir():
         raise SystemExit(f"post: no run folder {str(folder)!r}")

@@ -1,14 +1,6 @@
 # ============================================================================
 # results.py   README results table from the sign-off run
 # ============================================================================
-"""Write the results table of the README from the sign-off run's values.
-
-Usage: python3 -m ocola.results README.md
-
-The table is generated from build/signoff/NAME/spec/values.csv of every
-configuration in signoff/, with the limits of signoff/NAME.toml and the
-files it includes. It replaces the lines between the two markers below.
-"""
 
 import csv
 import re
@@ -155,7 +147,7 @@ def table(configs=CONFIGS, build=ROOT / "build/signoff"):
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit(__doc__.strip().split("\n\n")[1])
+        raise SystemExit("usage: python3 -m ocola.results README.md")
     path = Path(argv[1])
     text = path.read_text().split("\n")
     if BEGIN not in text or END not in text:
