@@ -114,6 +114,7 @@ LAYOUTS := $(sort $(shell grep -ho 'build/layout/[a-z_0-9]*\.gds' signoff/*.toml
 layout: $(LAYOUTS)
 
 build/layout/ocola_chain.gds: layout/ocola_load.tcl
+build/layout/ocola_comp.gds build/layout/ocola_bias.gds: layout/tracks.tcl
 
 # Magic exits 0 when its script fails, so the rule asks for a fresh GDS
 build/layout/%.gds: layout/%.tcl layout/draw.tcl cells/%.spice

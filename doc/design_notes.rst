@@ -678,6 +678,8 @@ sign-off run's values (bench load, tt).
 Each analog block is drawn by a script of its own in layout/ with the kit's
 device generators in Magic, and layout/draw.tcl holds the primitives that
 every script shares (rectangles, vias, taps, placement and the top cell).
+The comparator and the bias are drawn the same way, in rows of schematic
+devices joined by metal2 tracks, and share layout/tracks.tcl for it.
 The scripts read their sizes from the block's schematic, so a resize
 redraws by itself, and ``make layout`` writes build/layout/CELL.gds for every
 block that a configuration names. The table below gives each block's size
