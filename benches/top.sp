@@ -36,9 +36,12 @@ bsn    sn  0  v = -0.5*(v(ramp) + (cal_amp*v(calw) + data_amp*v(dataw))*v(prbs))
 .csparam t_stop={t_stop}
 .csparam t_quiet={t_data+data_settle}
 
+* The clock's and the data's edges set every step that matters, so the step
+* limit is 2 ns. At tt it gave the offsets, trim and eye of a 400 ps limit.
+
 .control
 save v(outp) v(outn) v(inp) v(inn) v(clk) v(adone) v(alimit) v(short) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(comp) i(vdd)
-tran 400p $&t_stop
+tran 400p $&t_stop 0 2n
 meas tran idd_avg avg i(vdd) from=$&t_quiet to=$&t_stop
 let idd_ma = -idd_avg*1000
 print idd_ma
