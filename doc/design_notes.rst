@@ -744,74 +744,74 @@ layout-png``.
 ``make crossings`` runs the ac, stability, noise, eye, dac and top benches
 once without mismatch, and the comparator bench with 5 samples, at the
 pairings of the ranges that the locked corners leave out, through
-benches/crossings.toml. It ran once on the extracted chain of section 5, with
-the results below. Every row of the specification was met at every
-crossing.
+benches/crossings.toml. It ran once with the five blocks drawn, at the
+design of section 2.37 and with the top bench's 400 ps step limit, with the
+results below. Every row of the specification was met at every crossing.
+The top column gives the bit errors and the offset after a quiet
+calibration, and in brackets the offset after a calibration with 2.0 Vpp on
+the source.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Gain (dB)
-     - Bandwidth, code 2 (GHz)
+     - Bandwidth from the source, code 2 (GHz)
      - Peaking, worst code (dB)
-     - Ringing (%)
+     - Ringing, code 3 (%)
      - Eye (UI)
      - Noise (uVrms)
      - Top: bit errors, offset (mV)
      - Comparator sigma (mV)
    * - ff, 1.71 V, 85 C, low poly
-     - 30.46
-     - 1.587
+     - 31.30
+     - 1.364
      - 0.00
-     - 0.077
-     - 0.985
-     - 220.6
-     - 0, 0.19
-     - 2.84
+     - 0.202
+     - 0.970
+     - 211.0
+     - 0, 0.19 (0.19)
+     - 3.02
    * - ff, 1.71 V, 85 C, high poly
-     - 30.46
-     - 2.006
-     - 0.06
-     - 0.062
-     - 0.985
-     - 195.5
-     - 0, 0.19
-     - 2.84
+     - 31.30
+     - 1.705
+     - 0.00
+     - 0.179
+     - 0.977
+     - 187.0
+     - 0, 0.19 (0.19)
+     - 3.02
    * - ss, 1.71 V, -40 C, low poly
-     - 33.80
-     - 1.391
+     - 35.11
+     - 1.711
      - 0.00
-     - 0.060
-     - 0.965
-     - 181.2
-     - 0, 0.16
-     - 2.97
+     - 0.361
+     - 0.964
+     - 148.5
+     - 0, 0.15 (0.15)
+     - 3.01
    * - ss, 1.71 V, 85 C, high poly
-     - 33.61
-     - 1.352
+     - 34.35
+     - 1.362
      - 0.00
-     - 0.046
-     - 0.960
-     - 214.7
-     - 0, 0.20
-     - 2.91
+     - 0.312
+     - 0.956
+     - 192.5
+     - 0, 0.20 (0.20)
+     - 3.02
    * - ff, 1.89 V, -40 C, low poly
-     - 32.14
-     - 2.595
-     - 0.03
-     - 0.077
-     - 0.982
-     - 146.1
-     - 0, 0.15
-     - 2.94
+     - 32.92
+     - 2.205
+     - 0.00
+     - 0.149
+     - 0.977
+     - 140.3
+     - 0, 0.15 (0.15)
+     - 2.99
 
-The dac bench's half step read -0.499 to -0.501 codes at every crossing. The
-least gain of all, 30.46 dB, is at fast devices with 85 C and 1.71 V, where
-the gains of stages 3 and 4 fall furthest under gm_in / gm_L (8.2 and 7.2 dB
-against 10 dB, schematic), which points at the output conductance of their
-short pairs. It is
-met, with 0.46 dB to spare, and stays as the row gain_fast_hot of the
+The dac bench's half step read -0.499 to -0.501 codes and its DNL at most
+0.025 steps at every crossing. The least gain of all, 31.30 dB, is at fast
+devices with 85 C and 1.71 V, and stays as the row gain_fast_hot of the
 project's own (ff_cold with temp 85 C and vdd 1.71 V, which the poly corner
 does not move).
 
