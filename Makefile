@@ -61,9 +61,10 @@ gmid: $(VENV)/.done
 # ----------------------------------------------------------------------------
 
 # the main job: whole circuit with its logic at typical
+# the nominal run alone, without the row offset_isolation's 2.0 Vpp case
 top: setup layout
-	signoff sim $(CONFIG) top --corner tt --samples 0
-	@cat build/signoff/ocola.sim.top/spec/top/tt/post.log
+	signoff sim $(CONFIG) top --corner tt --samples 0 --at cal_amp=0
+	@cat build/signoff/ocola.sim.top/spec/top/tt*/post.log
 
 # one bench at one corner while designing, e.g. make sim BENCH=eye CORNER=ss_hot
 sim: setup layout

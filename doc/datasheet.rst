@@ -759,7 +759,9 @@ The comparator's clock is gated off in data mode, so it neither kicks back
 into the output nor adds noise. clk may stop while rst_n is low and once
 cal_done is high.
 
-The calibration of the top bench at tt is shown below.
+The calibration of the top bench at tt with 2.0 Vpp PRBS7 data on the
+source throughout is shown below. The open series switches keep the data
+away from the chain while the offset is measured.
 
 .. generated: figure_trace, by python3 -m ocola.datasheet from the sign-off run, do not edit
 

@@ -622,8 +622,8 @@ specification is met.
      - Figure
      - Run
    * - stage 1 load carries at least half of its side's current (review R5)
-     - 37 % at tt and ss_cold
-     - .op of the ac deck, schematic
+     - 38 % at tt and ss_cold
+     - scratch .op of the ac bench's fixture, schematic (section 1)
    * - DAC DNL 0.1 mV, about 0.18 of a step at the mid-scale transition
      - sigma 0.11 step over 32 draws, worst 0.25 step
      - dac bench, mid_dnl_lsb, 8 samples at each corner, CI run
@@ -631,12 +631,11 @@ specification is met.
      - 24 fF a side
      - comparator scratch runs, tt
 
-The stage 1 load keeps 37 % of the side current, because with 10 bleed units
-in place of 14 it kept 55 %, and the noise rose from 236 to 257 uVrms and the
-gain at ff_cold fell to 30.2 dB (scratch runs of the schematic with the
-extracted wire loads as estimates). The
-DAC's 118 uA a side at mid-scale moves the load current by 21 % at the ends of
-its range. Stage 1 is not inductive (gm Rf of 0.4), so peaking does not
+The stage 1 load keeps 38 % of the side current. In the first build, 10 bleed
+units in place of 14 let it keep 55 %, but the noise rose from 236 to
+257 uVrms and the gain at ff_cold fell to 30.2 dB (scratch runs of the
+schematic with the extracted wire loads as estimates). The DAC's 118 uA a
+side at mid-scale moves the load current by 20 % at the ends of its range. Stage 1 is not inductive (gm Rf of 0.4), so peaking does not
 follow it, and the top bench's samples calibrate and pass every row with the
 trims they reach.
 

@@ -607,7 +607,8 @@ def offset_figure(run, path, model_folder, models):
 
 
 def trace_figure(run, path):
-    folder = run_folder(run.folder, "ocola", "top", "tt")
+    where = "tt cal_amp=2.0"
+    folder = run_folder(run.folder, "ocola", "top", where)
     names = ["v(outp)", "v(outn)", "v(adone)", "v(short)", "v(comp)", *(f"v(d{bit})" for bit in range(6))]
     time, traces = raw.read(folder / "top.raw", names)
     timing = plan()
@@ -636,9 +637,10 @@ def trace_figure(run, path):
     for axis in axes:
         axis.grid(True, linewidth=0.3)
     save(figure, path)
-    return ("Calibration with PRBS7 data present at the source. The panels show the trim code, the comparator's "
-            "decision comp with short and cal_done above it, and the differential output, from 100 ns before the "
-            f"release of rst_n at {timing['t_rst'] * 1e9:.0f} ns, {run_text(run, 'ocola', 'top', ['tt'], 'tt')}.")
+    return ("Calibration with 2.0 Vpp PRBS7 data present at the source. The panels show the trim code, the "
+            "comparator's decision comp with short and cal_done above it, and the differential output, from 100 ns "
+            f"before the release of rst_n at {timing['t_rst'] * 1e9:.0f} ns, "
+            f"{run_text(run, 'ocola', 'top', [where], 'tt with cal_amp = 2.0, the run of the row offset_isolation')}.")
 
 
 # ----------------------------------------------------------------------------

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from ocola import measure, post, raw
-from ocola.model import ModelError, fill, ngspice, run
+from ocola.model import ModelError, fill, ngspice, nodeset, run
 
 SEEDS = range(1, 301)
 
@@ -77,14 +77,17 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     root = Path.cwd()
 
-    # screen
+    # screen, each seed after the first from the first one's operating point
     offsets = {}
+    (folder / "nodeset.inc").write_text("* no operating point yet\n")
     for seed in SEEDS:
         seeded = folder / "seeded.inc"
         seeded.write_text(seeded_header(header, seed))
         deck = fill(root / "benches" / "largest" / "screen.sp", folder, "screen.sp",
                     {"HEADER": seeded, "NETLIST": netlist, "ROOT": root})
         offsets[seed] = read_offset(ngspice(deck, folder))
+        if seed == SEEDS[0]:
+            nodeset(folder / "operating.txt", folder / "nodeset.inc")
     with open(folder / "screen.csv", "w") as handle:
         handle.write("seed,offset_mv\n")
         for seed, offset in offsets.items():

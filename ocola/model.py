@@ -352,24 +352,50 @@ def device_prints():
     return "\n".join(lines)
 
 
-def dac_table(codes, levels, codes_half, levels_half):
+def nodeset(printed, path):
+    """.nodeset cards for every node of an operating point that ngspice printed with `print all`."""
+    text = Path(printed).read_text() if Path(printed).is_file() else ""
+    cards = [f".nodeset v({name})={raw.finite(float(value), name):.6g}"
+             for name, value in re.findall(r"^(\S+) = (\S+)$", text, flags=re.M) if "#" not in name]
+    if not cards:
+        raise ModelError(f"{printed}: no node voltages")
+    Path(path).write_text("* generated from " + Path(printed).name + ", the operating point of this folder\n"
+                          + "\n".join(cards) + "\n")
+
+
+def dac_table(codes, current, codes_half, current_half, low, high):
     """Stage 1's output at every trim code, and the half step at mid-scale, V.
 
-    The sweeps give the output against the code with the half step off and on.
+    The DAC's current at every code, with the half step off and on, is
+    scaled to stage 1's output by the whole circuit's levels at codes 0 and
+    63 (low and high).
     """
     for axis in (codes, codes_half):
         if len(axis) != 64 or not np.allclose(np.real(axis), np.arange(64)):
             raise ModelError("the DAC sweep does not hold the codes 0 to 63")
-    levels, levels_half = np.real(levels), np.real(levels_half)
-    if not levels[-1] > levels[0]:
-        raise ModelError("the DAC's output does not rise from code 0 to code 63")
-    return levels, float(levels_half[32] - levels[32])
+    current, current_half = np.real(current), np.real(current_half)
+    if not current[-1] > current[0] or not high > low:
+        raise ModelError("the DAC's current or level does not rise from code 0 to code 63")
+    scale = (high - low) / (current[-1] - current[0])
+    return low + (current - current[0]) * scale, float((current_half[32] - current[32]) * scale)
+
+
+def read_values(path, names):
+    """The 'name = value' lines of an ngspice print file."""
+    text = Path(path).read_text() if Path(path).is_file() else ""
+    values = dict(re.findall(r"^\s*(\w+)\s*=\s*(\S+)", text, flags=re.M))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError(f"{path}: no {', '.join(missing)}")
+    return [raw.finite(float(values[name]), name) for name in names]
 
 
 def dac_levels(folder):
-    codes, plain = raw.read(Path(folder) / "dac_levels.raw", ["level"])
-    codes_half, halved = raw.read(Path(folder) / "dac_levels_half.raw", ["level"])
-    return dac_table(codes, plain["level"], codes_half, halved["level"])
+    low, common = read_values(Path(folder) / "dac_low.txt", ["level", "common"])
+    high, = read_values(Path(folder) / "dac_high.txt", ["level"])
+    codes, plain = raw.read(Path(folder) / "dac_current.raw", ["current"])
+    codes_half, halved = raw.read(Path(folder) / "dac_current_half.raw", ["current"])
+    return dac_table(codes, plain["current"], codes_half, halved["current"], low, high)
 
 
 def model_card(parameters, levels, half, vdd):
@@ -422,7 +448,9 @@ def main():
     run(["iverilog", "-g2012", "-o", str(folder / "ocola_cal"),
          str(root / "rtl" / "ocola_cal_cosim.sv"), str(root / "rtl" / "ocola_cal.sv")], folder, "iverilog.log")
 
-    # block runs
+    # block runs, from the operating point
+    ngspice(fill(templates / "operating.sp", folder, "operating.sp", values), folder)
+    nodeset(folder / "operating.txt", folder / "nodeset.inc")
     ngspice(fill(templates / "block.sp", folder, "block.sp", values), folder)
     (folder / "devices.txt").unlink(missing_ok=True)
     ngspice(fill(templates / "devices.sp", folder, "devices.sp", dict(values, PRINT=device_prints())), folder)
@@ -457,7 +485,8 @@ def main():
         levels[f"vl{index}"] = limiting_level(previous, sweep[stage].real)
         previous = sweep[stage].real
     # DAC at every code
-    ngspice(fill(templates / "dac.sp", folder, "dac.sp", values), folder)
+    common, = read_values(folder / "dac_low.txt", ["common"])
+    ngspice(fill(templates / "dac.sp", folder, "dac.sp", dict(values, COMMON=f"{common:.6f}")), folder)
     dac, half = dac_levels(folder)
 
     # offset sum

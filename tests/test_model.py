@@ -200,20 +200,38 @@ def test_device_table_refuses_missing_parameter(tmp_path):
 
 def test_dac_table_keeps_a_carry_error():
     codes = np.arange(64.0)
-    levels = -10e-3 + 0.3e-3 * codes + np.where(codes >= 32, 0.15e-3, 0.0)
-    table, half = model.dac_table(codes, levels, codes, levels - 0.15e-3)
-    assert table[32] - table[31] == pytest.approx(0.45e-3)
-    assert half == pytest.approx(-0.15e-3)
+    current = 2e-6 * codes + np.where(codes >= 32, 1e-6, 0.0)
+    table, half = model.dac_table(codes, current, codes, current - 1e-6, -10e-3, 9.2e-3)
+    step = (9.2e-3 + 10e-3) / (2e-6 * 63 + 1e-6)
+    assert table[0] == pytest.approx(-10e-3)
+    assert table[63] == pytest.approx(9.2e-3)
+    assert table[32] - table[31] == pytest.approx(3e-6 * step)
+    assert half == pytest.approx(-1e-6 * step)
 
 
 def test_dac_table_refuses_missing_codes_and_a_falling_output():
     codes = np.arange(64.0)
     with pytest.raises(model.ModelError, match="codes 0 to 63"):
-        model.dac_table(codes[:63], codes[:63], codes, codes)
+        model.dac_table(codes[:63], codes[:63], codes, codes, -1, 1)
     with pytest.raises(model.ModelError, match="codes 0 to 63"):
-        model.dac_table(codes[::-1], codes, codes, codes)
+        model.dac_table(codes[::-1], codes, codes, codes, -1, 1)
     with pytest.raises(model.ModelError, match="does not rise"):
-        model.dac_table(codes, -codes, codes, -codes)
+        model.dac_table(codes, -codes, codes, -codes, -1, 1)
+    with pytest.raises(model.ModelError, match="does not rise"):
+        model.dac_table(codes, codes, codes, codes, 1, -1)
+
+
+def test_printed_values_missing_or_garbled(tmp_path):
+    path = tmp_path / "dac_low.txt"
+    path.write_text("level = -1.0e-02\ncommon = 1.05e+00\n")
+    assert model.read_values(path, ["common", "level"]) == pytest.approx([1.05, -0.01])
+    path.write_text("level = nan\n")
+    with pytest.raises(Exception):
+        model.read_values(path, ["level"])
+    with pytest.raises(model.ModelError, match="no common"):
+        model.read_values(path, ["common"])
+    with pytest.raises(model.ModelError):
+        model.read_values(tmp_path / "none.txt", ["level"])
 
 
 def test_dac_levels_missing_file(tmp_path):
@@ -242,3 +260,14 @@ def test_stage_fit_reports_a_poor_fit():
     delayed = 3 * np.exp(-s * 150e-12) / (1 + s / (2 * math.pi * 2e9))
     _, error = model.fit_stage(FREQUENCY, delayed)
     assert error > 0.02
+
+
+def test_nodeset_from_printed_operating_point(tmp_path):
+    printed = tmp_path / "operating.txt"
+    printed.write_text("vdd#branch = -1.0e-02\nxdut.vcm = 1.0581e+00\noutp = 1.3e+00\n")
+    model.nodeset(printed, tmp_path / "nodeset.inc")
+    cards = (tmp_path / "nodeset.inc").read_text().splitlines()[1:]
+    assert cards == [".nodeset v(xdut.vcm)=1.0581", ".nodeset v(outp)=1.3"]
+    printed.write_text("vdd#branch = -1.0e-02\n")
+    with pytest.raises(model.ModelError, match="no node voltages"):
+        model.nodeset(printed, tmp_path / "nodeset.inc")

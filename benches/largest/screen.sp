@@ -12,12 +12,17 @@ OCOLA largest-draw bench, pre-trim offset of one draw
 * output held at zero by the source
 .param null_gain=30
 
+* The bias's operating point needs gmin stepping from scratch, so every
+* seed but the first starts from the first seed's rest.
+.include nodeset.inc
+
 .control
 set num_threads=1
 op
 let offset = v(inp) - v(inn)
 let residual = v(outp) - v(outn)
 print offset residual
+print all > operating.txt
 .endc
 
 .end

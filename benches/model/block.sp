@@ -1,6 +1,6 @@
-OCOLA model bench, block runs of the chain
+OCOLA model bench, block runs of the chain and the DAC's ends
 * ============================================================================
-* block.sp   Stage transfers and limiting
+* block.sp   Stage transfers, limiting and the DAC's ends
 * ============================================================================
 
 .include @HEADER@
@@ -8,6 +8,10 @@ OCOLA model bench, block runs of the chain
 .include @ROOT@/cells/ocola.spice
 .include @ROOT@/benches/tied.inc
 .include @ROOT@/benches/model/fixture.inc
+
+* The bias's operating point needs gmin stepping from scratch, at every
+* point of a sweep, so the sweep starts from the circuit's own rest.
+.include nodeset.inc
 
 * next stage, 50 fF each side
 clp    outp 0  50f
@@ -40,6 +44,18 @@ foreach code 0 1 2 3
   write ac_code{$code}.raw source pins gates stage1 stage2 stage3 stage4
 end
 
+* DAC at both ends of its range, on the whole circuit
+alter vd5 dc=0
+op
+let level = v(xdut.injp) - v(xdut.injn)
+let common = (v(xdut.injp) + v(xdut.injn)) / 2
+print level common > dac_low.txt
+foreach bit 0 1 2 3 4 5
+  alter vd{$bit} dc=@VDD@
+end
+op
+let level = v(xdut.injp) - v(xdut.injn)
+print level > dac_high.txt
 .endc
 
 .end
