@@ -12,7 +12,7 @@ CORNER  ?= tt
 # posts of the sign-off runs find the project's Python first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup logic model logic-bench prbs gmid top sim crossings pytest test signoff results datasheet lock clean
+.PHONY: all setup logic model logic-bench prbs gmid top sim crossings pytest test signoff results datasheet cputime lock clean
 
 all: setup
 
@@ -112,7 +112,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # every layout that a configuration names
 LAYOUTS := $(sort $(shell grep -ho 'build/layout/[a-z_0-9]*\.gds' signoff/*.toml))
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(LAYOUTS:.gds=.merged.spice)
 
 build/layout/ocola_chain.gds: layout/ocola_load.tcl
 build/layout/ocola_comp.gds build/layout/ocola_bias.gds: layout/tracks.tcl
@@ -124,6 +124,16 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl cells/%.spice
 	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
 	@grep -E '^$*|rror' build/layout/$*.log || true
 	test -s $@
+
+# Magic's extraction through signoff's match, then each group of parallel
+# transistors as one device: the netlist that the configurations simulate.
+# A layout that does not match gets no netlist, and the build goes on so that
+# the lvs check of signoff run reports the mismatch.
+build/layout/%.merged.spice: build/layout/%.gds signoff/%.toml ocola/merge.py
+	rm -f $@ build/layout/extract/$*.spice
+	if signoff extract -D merged= --out build/layout/extract/$*.log --to build/layout/extract signoff/$*.toml $*; \
+	then python3 -m ocola.merge build/layout/extract/$*.spice $@; \
+	else echo "layout of $*: no match with its schematic, so no netlist to simulate"; fi
 
 layout-png: doc/ocola_layout.png
 
@@ -158,6 +168,10 @@ results: setup
 # datasheet tables and curves from the last sign-off run
 datasheet: setup
 	$(PYTHON) -m ocola.datasheet doc/datasheet.rst --run build/signoff
+
+# design notes' CPU table from the last sign-off run and build/ci.times of .ci/run
+cputime: setup
+	$(PYTHON) -m ocola.cputime doc/cpu_time.rst build/signoff build/ci.times
 
 lock:
 	signoff lock

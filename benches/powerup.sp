@@ -29,6 +29,8 @@ bsn    sn  0  v = -0.5*v(ramp)
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(clk) v(adone) v(alimit) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.vcm)
+* the logic's A-devices would cut trtol from 7 to 1 for every node
+set xtrtol=7
 tran 1n $&t_stop 0 2u
 write powerup.raw v(outp) v(outn) v(inp) v(inn) v(clk) v(adone) v(alimit) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.vcm)
 .endc

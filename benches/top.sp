@@ -41,6 +41,8 @@ bsn    sn  0  v = -0.5*(v(ramp) + (cal_amp*v(calw) + data_amp*v(dataw))*v(prbs))
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(clk) v(adone) v(alimit) v(short) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(comp) i(vdd)
+* the logic's A-devices would cut trtol from 7 to 1 for every node
+set xtrtol=7
 tran 400p $&t_stop 0 2n
 meas tran idd_avg avg i(vdd) from=$&t_quiet to=$&t_stop
 let idd_ma = -idd_avg*1000

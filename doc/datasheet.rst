@@ -280,7 +280,8 @@ gave it. Where a row has several runs at tt (codes or mismatch samples), the
 typical figure is the worst of them. Rows with mismatch ran 8 fixed seeds at
 each corner, and the comparator 30. The five analog blocks are drawn, so
 every transistor run simulates their extracted netlists with capacitance
-only, and the wires between the blocks are estimates. The last column names
+only, each group of parallel transistors merged into one device of the same
+count and mismatch, and the wires between the blocks are estimates. The last column names
 the netlist of each run. Offset and noise are referred to the input, differential. Noise is referred to the
 open-circuit source behind 50 ohm on each side, with the source and the
 termination included. It is an estimate from .noise with the clock stopped,

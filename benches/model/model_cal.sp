@@ -40,6 +40,8 @@ about  [dshort dhalf ddone dlimit dt5 dt4 dt3 dt2 dt1 dt0]
 pre_osdi ocola_model.osdi
 set num_threads=1
 save v(residual) v(done) v(limit) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+* the logic's A-devices would cut trtol from 7 to 1 for every node
+set xtrtol=7
 tran 5n @STOP@ 0 5n
 write model_cal.raw v(residual) v(done) v(limit) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc
