@@ -657,12 +657,25 @@ then took 15 s and gave an offset of 0.1723 mV after trim (0.1723 mV
 before), trim 32, 42.78 cycles and an eye of 0.964 UI. In a copy without
 xtrtol, the merged netlists took 18 s and the unmerged ones 76 s, and both
 gave 0.1722 mV before trim, 0.1723 mV after, trim 32, 42.78 cycles and an
-eye of 0.958 UI. Merging therefore changed no figure, and xtrtol widened
-the eye by 0.006 UI. The power-up run at tt fell from 285 to 12 s
-with the same offset (0.1723 mV) and trim with and without xtrtol, the
-model bench at ff_cold from 171 to 67 s, and the largest-draw bench at
+eye of 0.958 UI (0.9578 merged, 0.9577 unmerged). Merging therefore moved
+no figure beyond its fourth digit, and xtrtol widened the eye by 0.006 UI.
+The power-up run at tt fell from 285 to 12 s with the same offset
+(0.1723 mV) and trim with and without xtrtol, the model bench at ff_cold
+from 171 to 67 s (70 s without xtrtol, with the same summary: yield 100 %,
+worst residual 0.230 mV, eye 0.9949 UI), and the largest-draw bench at
 ff_cold took 158 s for its 300 screens and one calibration. Section 7
 gives every bench's time in the CI run that followed.
+
+The first CI run with the merged netlists (commit 9ed34c2, 8.5 minutes and
+35 CPU-minutes) failed one fault. The Rf fault drew every Rf leg twice as
+long in the layout alone, and the peaking row was to catch it. ``signoff
+extract`` writes a netlist only for a layout that matches its schematic, so
+the fault's copy had no chain netlist and every ac run stopped without a
+figure. The fault, rf_long, now sits in the chain's configuration, where lvs
+catches it, and a fault of its own, rf_double, doubles each load's rl in
+the chain's schematic, which the load script draws, so that LVS passes and
+the peaking row must catch it (3.68 dB at ff_cold code 3 in a ``signoff sim``
+of the ac bench on a patched copy).
 
 3. Budgets not yet met
 ======================

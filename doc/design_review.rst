@@ -98,10 +98,13 @@ schematics with estimated wire loads.
      - The planted faults of the first plan would pass every row.
      - medium
      - Bit 5 drawn with 48 units, and Rf doubled in every load.
-     - signoff faults check. Since the chain is drawn, the Rf fault draws
-       every Rf leg at twice its length (Rf 30 to 50 % higher), and the
-       peaking row catches it at ff_cold code 3 (4.2 dB in a scratch run of
-       the ac bench). The tail-via fault is caught by lvs. The DAC fault is
+     - signoff faults check. The Rf fault rf_double sizes every Rf leg
+       twice as long in the chain's schematic, which the load script draws
+       (Rf 30 to 50 % higher, layout and schematic matching), and the
+       peaking row catches it at ff_cold code 3 (3.68 dB in a ``signoff
+       sim`` of the ac bench on a patched copy). The layout fault rf_long
+       draws the legs twice as long as the schematic's, and lvs of the
+       chain catches it, as it catches the tail-via fault. The DAC fault is
        caught by the model bench's model_yield row, and the logic's
        comp_sense fault by the logic bench.
      - yes, every fault is caught in ``signoff run``
