@@ -305,109 +305,109 @@ a transient. Stretch rows are printed and gate nothing.
      - at most 0 bits
      - 0 bits
      - 0 bits
-     - top bench, tt, ocola_chain extracted, the rest schematic
+     - top bench, tt, extracted
    * - function
      - whole circuit with its logic, calibrated, then PRBS7 data sampled at the output
      - at most 0 bits
      - 0 bits, worst of 4
      - 0 bits
-     - top bench, tt, ocola_chain extracted, the rest schematic
+     - top bench, tt, extracted
    * - offset
      - input-referred offset after calibration, every mismatch draw
      - at most 1 mV
-     - 0.2501 mV, worst of 32
-     - 0.2207 mV (tt sample 8, worst of 8)
-     - top bench, ss_hot sample 2, ocola_chain extracted, the rest schematic
+     - 0.2596 mV, worst of 32
+     - 0.1279 mV (tt sample 3, worst of 8)
+     - top bench, ss_hot sample 1, extracted
    * - offset_stretch
      - input-referred offset after calibration, every mismatch draw
      - at most 0.5 mV (stretch)
-     - 0.2501 mV, worst of 32
-     - 0.2207 mV (tt sample 8, worst of 8)
-     - top bench, ss_hot sample 2, ocola_chain extracted, the rest schematic
+     - 0.2596 mV, worst of 32
+     - 0.1279 mV (tt sample 3, worst of 8)
+     - top bench, ss_hot sample 1, extracted
    * - offset_pre
      - input-referred offset before trim, printed beside the calibrated offset
      - printed only (stretch)
-     - 2.428 mV, worst of 32
-     - 2.365 mV (tt sample 5, worst of 8)
-     - top bench, ss_cold sample 5, ocola_chain extracted, the rest schematic
+     - 2.948 mV, worst of 32
+     - 2.882 mV (tt sample 7, worst of 8)
+     - top bench, ss_cold sample 7, extracted
    * - cal_cycles
      - 25 MHz clock cycles from reset release to calibration done
      - at most 96 cycles
      - 42.78 cycles, worst of 4
      - 42.78 cycles
-     - top bench, tt, ocola_chain extracted, the rest schematic
+     - top bench, tt, extracted
    * - supply
      - supply current in data mode, averaged over a transient window
      - at most 13 mA
-     - 10.98 mA
-     - 10.98 mA
-     - top bench, tt, ocola_chain extracted, the rest schematic
+     - 10.53 mA
+     - 10.53 mA
+     - top bench, tt, extracted
    * - gain
      - differential gain from the input pins, default peaking code
      - at least 30 dB
-     - 32.14 dB, worst of 4
-     - 33.65 dB
-     - ac bench, ff_cold code=2, ocola_chain extracted, the rest schematic
+     - 32.92 dB, worst of 4
+     - 34.3 dB
+     - ac bench, ff_cold code=2, extracted
    * - bandwidth
      - -3 dB bandwidth into 50 fF per side, default peaking code
      - at least 0.8 GHz
-     - 1.101 GHz, worst of 4
-     - 1.758 GHz
-     - ac bench, ss_hot code=2, ocola_chain extracted, the rest schematic
+     - 1.108 GHz, worst of 4
+     - 1.638 GHz
+     - ac bench, ss_hot code=2, extracted
    * - bandwidth_stretch
      - -3 dB bandwidth into 50 fF per side, default peaking code
      - at least 1.1 GHz (stretch)
-     - 1.101 GHz, worst of 4
-     - 1.758 GHz
-     - ac bench, ss_hot code=2, ocola_chain extracted, the rest schematic
+     - 1.108 GHz, worst of 4
+     - 1.638 GHz
+     - ac bench, ss_hot code=2, extracted
    * - peaking
      - gain peaking above the low-frequency gain, every peaking code
      - at most 1.5 dB
-     - 1.372 dB, worst of 16
+     - 0.938 dB, worst of 16
      - 0 dB (tt code=0, worst of 4)
-     - ac bench, ff_cold code=3, ocola_chain extracted, the rest schematic
+     - ac bench, ff_cold code=3, extracted
    * - stability
      - chain output deviation from its final value later than 2 ns after a small input step, in percent of the step's output, every peaking code
      - at most 5 %
-     - 0.1069 %, worst of 16
-     - 0.06005 % (tt code=3, worst of 4)
-     - stability bench, ss_cold code=0, ocola_chain extracted, the rest schematic
+     - 0.3802 %, worst of 16
+     - 0.2514 % (tt code=0, worst of 4)
+     - stability bench, ss_cold code=0, extracted
    * - eye
      - horizontal eye opening, 20 mVpp PRBS7 source through 50 ohm per side, 80 ps edges
      - at least 0.75 UI
-     - 0.944 UI, worst of 4
-     - 0.9752 UI
-     - eye bench, ss_hot, ocola_chain extracted, the rest schematic
+     - 0.9388 UI, worst of 4
+     - 0.9744 UI
+     - eye bench, ss_hot, extracted
    * - noise
      - input-referred noise 1 MHz to 1 GHz, source and termination included, .noise with the clock stopped
      - at most 300 uVrms
-     - 242.6 uVrms, worst of 4
-     - 181.7 uVrms
-     - noise bench, ss_hot, ocola_chain extracted, the rest schematic
+     - 217.3 uVrms, worst of 4
+     - 168.1 uVrms
+     - noise bench, ss_hot, extracted
    * - comparator_offset
      - StrongARM comparator input offset, sigma over mismatch draws
      - at most 5 mV
-     - 2.869 mV
-     - 2.869 mV
-     - comparator bench, tt, sigma of 30 samples, schematic
+     - 2.34 mV
+     - 2.34 mV
+     - comparator bench, tt, sigma of 30 samples, ocola_comp extracted, the rest schematic
    * - model_bandwidth
      - model -3 dB bandwidth against the transistors at the same corner, default code
      - at most 10 %
-     - 1.921 %, worst of 4
-     - 1.879 %
-     - model bench, ss_hot, model, fitted to ocola_chain extracted and the rest schematic
+     - 2.504 %, worst of 4
+     - 1.665 %
+     - model bench, ss_hot, model, fitted to block runs of the extracted blocks
    * - model_yield
      - share of 300 fixed-seed offset draws that the model calibrates to 1.0 mV or less
      - at least 100 %
      - 100 %, worst of 4
      - 100 %
-     - model bench, tt, model, fitted to ocola_chain extracted and the rest schematic
+     - model bench, tt, model, fitted to block runs of the extracted blocks
    * - model_eye
      - model horizontal eye opening, 20 mVpp PRBS15 source through 50 ohm per side
      - at least 0.75 UI
-     - 0.9826 UI, worst of 4
-     - 0.9902 UI
-     - model bench, ss_hot, model, fitted to ocola_chain extracted and the rest schematic
+     - 0.9841 UI, worst of 4
+     - 0.9904 UI
+     - model bench, ss_hot, model, fitted to block runs of the extracted blocks
    * - logic_bench
      - self-checking Icarus bench of the calibration logic around a model of the chain
      - at most 0 checks
@@ -450,54 +450,168 @@ a transient. Stretch rows are printed and gate nothing.
      - 0.1001 ns
      - 0.1001 ns
      - flow bench, tt, routed logic on sky130hd
+   * - los_threshold
+     - level at which los rises against its code's value (4.0, 5.6, 8.0 and 11.3 mVpp at the pins), worst code
+     - -2 to 2 dB
+     - open, in signoff/pending
+     - 
+     - los bench, not run
+   * - los_hysteresis
+     - ratio of the level at which los falls to the level at which it rises, worst code
+     - 2 to 5 dB
+     - open, in signoff/pending
+     - 
+     - los bench, not run
+   * - los_response
+     - time for los to rise after the signal stops and to fall after it starts, at twice the fall level, worst code
+     - at most 25 us
+     - open, in signoff/pending
+     - 
+     - los bench, not run
+   * - los_false
+     - edges of los in 10^6 decisions of PRBS7 data at twice the fall level, free clock and clocks locked to the data at several phases
+     - at most 0 edges
+     - open, in signoff/pending
+     - 
+     - los bench, not run
+   * - function_modes
+     - bit errors of 20 mVpp PRBS7 data with both comparators clocking and the trim stepping from 31 to 32 and back during the data
+     - at most 0 bits
+     - open, in signoff/pending
+     - 
+     - modes bench, not run
+   * - eye_modes
+     - horizontal eye of 20 mVpp PRBS7 data through 50 ohm per side with both comparators clocking and the trim stepping from 31 to 32 and back
+     - at least 0.75 UI
+     - open, in signoff/pending
+     - 
+     - modes bench, not run
+   * - bg_recovery
+     - time for the background loop to bring a 3 mV input offset step back within 1.0 mV, balanced data at 10 mVpp at the pins, worst of 100 seeds
+     - at most 30 ms
+     - open, in signoff/pending
+     - 
+     - bgloop bench, not run
+   * - bg_locked
+     - trim moves over 1000 windows with the clock locked to the data, sampling mid-bit and at the bit boundary
+     - at most 0 moves
+     - open, in signoff/pending
+     - 
+     - bgloop bench, not run
    * - eye_trimmed
      - horizontal eye of the calibrated circuit with mismatch, 20 mVpp PRBS7 source through 50 ohm per side
      - at least 0.75 UI
-     - 0.9154 UI, worst of 32
-     - 0.9577 UI (tt sample 2, worst of 8)
-     - top bench, ss_hot sample 3, ocola_chain extracted, the rest schematic
-   * - comparator_offset_corners
-     - StrongARM comparator input offset, sigma over mismatch draws, at every corner
-     - at most 5 mV
-     - 2.894 mV, worst of 4
-     - 2.869 mV
-     - comparator bench, ss_hot, sigma of 30 samples, schematic
+     - 0.911 UI, worst of 32
+     - 0.9744 UI (tt sample 5, worst of 8)
+     - top bench, ss_hot sample 1, extracted
+   * - offset_largest
+     - input-referred offset after calibration of the draw with the largest pre-trim offset of 300 screened seeds
+     - at most 1 mV
+     - 0.07528 mV, worst of 2
+     - not run at tt
+     - largest bench, ff_cold, extracted
+   * - offset_largest_pre
+     - input-referred offset before trim of the largest of 300 screened draws, printed beside its calibrated offset
+     - printed only (stretch)
+     - 4.622 mV, worst of 2
+     - not run at tt
+     - largest bench, ss_hot, extracted
+   * - offset_isolation
+     - input-referred offset after a calibration with 2.0 Vpp PRBS7 on the source throughout, so the open series switches isolate the chain
+     - at most 1 mV
+     - 0.197 mV, worst of 4
+     - 0.1723 mV
+     - top bench, ss_hot cal_amp=2.0, extracted
    * - offset_powerup
      - offset after a calibration released 1 ms after power-up, coupling capacitors of 100 nF starting empty
      - at most 1 mV
-     - 0.2006 mV, worst of 4
-     - 0.1733 mV
-     - powerup bench, ss_hot, ocola_chain extracted, the rest schematic
+     - 0.197 mV, worst of 4
+     - 0.1723 mV
+     - powerup bench, ss_hot, extracted
    * - dac_half_step
      - shift of the DAC output by half_step, in code steps, against the rising code
      - -0.6 to -0.4 codes
-     - -0.5622 codes, worst of 32
-     - -0.5342 codes (tt sample 7, worst of 8)
-     - dac bench, ss_cold sample 7, schematic
+     - -0.5642 codes, worst of 32
+     - -0.5355 codes (tt sample 6, worst of 8)
+     - dac bench, ss_cold sample 6, ocola_dac and ocola_bias extracted, the rest schematic
    * - gain_fast_hot
      - differential gain at fast devices, 85 C and 1.71 V, high poly, default peaking code
      - at least 30 dB
-     - 30.46 dB
+     - 31.3 dB
      - not run at tt
-     - ac bench, ff_cold code=2 temp=85 vdd=1.71, ocola_chain extracted, the rest schematic
+     - ac bench, ff_cold code=2 temp=85 vdd=1.71, extracted
    * - load_inductance
      - inductance of every inductive load against its expression from the operating point, every peaking code
      - -10 to 10 %
-     - -2.184 %, worst of 11
-     - -2.184 % (tt code=3, worst of 11)
-     - load bench, tt code=3, ocola_chain extracted, the rest schematic
+     - -2.138 %, worst of 11
+     - -2.138 % (tt code=3, worst of 11)
+     - load bench, tt code=3, extracted
    * - load_q
      - peak Q of every inductive load against its expression from the operating point, every peaking code
      - -10 to 10 %
-     - -5.171 %, worst of 11
-     - -5.171 % (tt code=2, worst of 11)
-     - load bench, tt code=2, ocola_chain extracted, the rest schematic
+     - -5.154 %, worst of 11
+     - -5.154 % (tt code=2, worst of 11)
+     - load bench, tt code=2, extracted
    * - chain_bandwidth
      - -3 dB bandwidth of the drawn chain from the stage 1 gates to the outputs, loaded by the comparator and 50 fF a side, default peaking code, extracted
      - at least 0.8 GHz
-     - 1.311 GHz, worst of 4
-     - 2.035 GHz
+     - 1.21 GHz, worst of 4
+     - 1.834 GHz
      - chain bench, ss_hot code=2, extracted
+   * - term_return_loss
+     - differential return loss at the pins against 100 ohm, worst from 10 MHz to 1.25 GHz, data mode, stage 1 as the load, extracted
+     - at least 15 dB
+     - 17.43 dB, worst of 4
+     - 18.72 dB
+     - term bench, ff_cold, extracted
+   * - term_series
+     - on-resistance of one series switch in data mode, at vcm, extracted
+     - at most 30 ohm
+     - 26.25 ohm, worst of 2
+     - not run at tt
+     - term bench, ss_hot, extracted
+   * - dac_dnl
+     - largest differential nonlinearity over every code transition, in code steps, extracted
+     - at most 0.5 steps
+     - 0.1861 steps, worst of 8
+     - 0.1861 steps (tt sample 8, worst of 8)
+     - dac bench, tt sample 8, extracted
+   * - dac_dnl_corners
+     - largest differential nonlinearity over every code transition, in code steps, extracted, at every corner
+     - at most 0.5 steps
+     - 0.2419 steps, worst of 32
+     - 0.1861 steps (tt sample 8, worst of 8)
+     - dac bench, ff_cold sample 8, extracted
+   * - comparator_offset_drawn
+     - StrongARM comparator input offset, sigma over mismatch draws, extracted
+     - at most 5 mV
+     - 2.34 mV
+     - 2.34 mV
+     - comparator bench, tt, sigma of 30 samples, extracted
+   * - comparator_offset_corners
+     - StrongARM comparator input offset, sigma over mismatch draws, extracted, at every corner
+     - at most 5 mV
+     - 2.35 mV, worst of 4
+     - 2.34 mV
+     - comparator bench, ss_hot, sigma of 30 samples, extracted
+   * - bias_mirror_error
+     - largest error of any output current of the bias against its design value, with ibias at 50 uA, extracted
+     - -10 to 10 %
+     - -5.467 %, worst of 8
+     - -5.467 % (tt sample 8, worst of 8)
+     - bias bench, tt sample 8, extracted
+   * - bias_mirror_error_corners
+     - largest error of any output current of the bias against its design value, with ibias at 50 uA, extracted, at every corner
+     - -10 to 10 %
+     - -7.03 %, worst of 32
+     - -5.467 % (tt sample 8, worst of 8)
+     - bias bench, ss_cold sample 8, extracted
+   * - bias_startup
+     - largest distance of nb, pb, nbd and vcm from their operating points 3 us after a 1 us supply ramp from zero, extracted
+     - at most 1 mV
+     - 3.075e-07 mV, worst of 4
+     - 6.769e-08 mV
+     - bias bench, ff_cold, extracted
 
 .. end of generated: electrical
 
@@ -526,39 +640,39 @@ described in the OCOLA design notes, section 8.
      - Top bench largest after trim (mV)
      - Model draws at 1.0 mV or less after trim (%, draws)
    * - tt
-     - 1.50
-     - 1.51 (8)
-     - 5.06
-     - 2.37
-     - 0.26
-     - 0.22
+     - 1.51
+     - 1.55 (8)
+     - 5.10
+     - 2.88
+     - 0.27
+     - 0.13
      - 100.0 (300)
    * - ss_hot
-     - 1.52
-     - 1.52 (8)
-     - 5.10
-     - 2.41
-     - 0.28
-     - 0.25
+     - 1.53
+     - 1.55 (8)
+     - 5.14
+     - 2.83
+     - 0.27
+     - 0.26
      - 100.0 (300)
    * - ss_cold
      - 1.53
-     - 1.54 (8)
-     - 5.12
-     - 2.43
-     - 0.25
-     - 0.17
+     - 1.57 (8)
+     - 5.14
+     - 2.95
+     - 0.22
+     - 0.13
      - 100.0 (300)
    * - ff_cold
-     - 1.50
-     - 1.51 (8)
-     - 5.05
-     - 2.36
-     - 0.28
-     - 0.21
+     - 1.51
+     - 1.55 (8)
+     - 5.09
+     - 2.94
+     - 0.23
+     - 0.10
      - 100.0 (300)
 
-The model's figures are from the model bench's runs at each corner (draws.csv and summary.txt). The top bench's figures are the rows offset_pre and offset of the top bench at its mismatch samples (ocola_chain extracted, the rest schematic).
+The model's figures are from the model bench's runs at each corner (draws.csv and summary.txt). The top bench's figures are the rows offset_pre and offset of the top bench at its mismatch samples (extracted).
 
 .. end of generated: offset
 
@@ -577,86 +691,86 @@ corner and code below. The model_bandwidth row holds code 2.
      - Error (%)
    * - tt
      - 0
-     - 1.435
-     - 1.408
-     - +1.95
-   * - tt
-     - 1
-     - 1.504
-     - 1.475
-     - +1.95
-   * - tt
-     - 2
-     - 1.588
-     - 1.559
-     - +1.88
-   * - tt
-     - 3
-     - 1.693
-     - 1.665
+     - 1.491
+     - 1.466
      - +1.70
+   * - tt
+     - 1
+     - 1.567
+     - 1.542
+     - +1.66
+   * - tt
+     - 2
+     - 1.664
+     - 1.637
+     - +1.67
+   * - tt
+     - 3
+     - 1.787
+     - 1.758
+     - +1.68
    * - ss_hot
      - 0
-     - 0.995
-     - 0.974
-     - +2.09
+     - 1.076
+     - 1.051
+     - +2.43
    * - ss_hot
      - 1
-     - 1.015
-     - 0.995
-     - +1.99
+     - 1.103
+     - 1.076
+     - +2.46
    * - ss_hot
      - 2
-     - 1.038
-     - 1.018
-     - +1.92
+     - 1.135
+     - 1.107
+     - +2.50
    * - ss_hot
      - 3
-     - 1.065
-     - 1.047
-     - +1.65
+     - 1.173
+     - 1.144
+     - +2.52
    * - ss_cold
      - 0
-     - 1.407
-     - 1.400
-     - +0.54
+     - 1.994
+     - 1.958
+     - +1.87
    * - ss_cold
      - 1
-     - 1.478
-     - 1.473
-     - +0.31
+     - 2.108
+     - 2.069
+     - +1.89
    * - ss_cold
      - 2
-     - 1.566
-     - 1.565
-     - +0.07
+     - 2.239
+     - 2.197
+     - +1.91
    * - ss_cold
      - 3
-     - 1.674
-     - 1.676
-     - -0.14
+     - 2.389
+     - 2.345
+     - +1.88
    * - ff_cold
      - 0
-     - 2.449
-     - 2.415
-     - +1.43
+     - 2.401
+     - 2.378
+     - +0.99
    * - ff_cold
      - 1
-     - 2.594
-     - 2.575
-     - +0.71
+     - 2.573
+     - 2.547
+     - +1.02
    * - ff_cold
      - 2
-     - 2.772
-     - 2.758
-     - +0.54
+     - 2.771
+     - 2.744
+     - +0.97
    * - ff_cold
      - 3
-     - 2.993
-     - 2.963
-     - +1.00
+     - 2.992
+     - 2.970
+     - +0.75
 
-Both bandwidths are taken from the open-circuit source with 50 ohm and 50 fF a side. The transistors' are from the model bench's block run of each corner (ocola_chain extracted, the rest schematic), and the model's from the model bench's runs at each corner (draws.csv and summary.txt).
+Both bandwidths are taken from the open-circuit source with 50 ohm and 50 fF a side. The transistors' are from the model bench's block run of each corner, on the extracted blocks, and the model's from the model bench's runs at each corner (draws.csv and summary.txt).
 
 .. end of generated: model_bandwidth
 
@@ -670,7 +784,7 @@ The gain of the amplifier at each peaking code is shown below.
 .. figure:: datasheet/gain.png
    :width: 640px
 
-   Differential gain from the pins against frequency at every peaking code, 50 fF a side, ac bench at tt and ss_hot, codes 0 to 3 (ocola_chain extracted, the rest schematic).
+   Differential gain from the pins against frequency at every peaking code, 50 fF a side, ac bench at tt and ss_hot, codes 0 to 3 (extracted).
 
 .. end of generated: figure_gain
 
@@ -681,7 +795,7 @@ The eye at the corner with the least bandwidth is shown below.
 .. figure:: datasheet/eye.png
    :width: 640px
 
-   Eye of outp - outn for a 20 mVpp PRBS7 source, folded at 800 ps over the last 254 unit intervals, horizontal opening 0.944 UI, eye bench at ss_hot (ocola_chain extracted, the rest schematic).
+   Eye of outp - outn for a 20 mVpp PRBS7 source, folded at 800 ps over the last 254 unit intervals, horizontal opening 0.939 UI, eye bench at ss_hot (extracted).
 
 .. end of generated: figure_eye
 
@@ -693,7 +807,7 @@ the solid curves.
 .. figure:: datasheet/noise.png
    :width: 640px
 
-   Input-referred noise density with the clock stopped, referred to the open-circuit source behind 50 ohm a side (solid, integrated from 1 MHz to 1 GHz in the legend) and to the pins (dashed), an estimate from .noise, noise bench at tt and ss_hot (ocola_chain extracted, the rest schematic).
+   Input-referred noise density with the clock stopped, referred to the open-circuit source behind 50 ohm a side (solid, integrated from 1 MHz to 1 GHz in the legend) and to the pins (dashed), an estimate from .noise, noise bench at tt and ss_hot (extracted).
 
 .. end of generated: figure_noise
 
@@ -705,7 +819,7 @@ and for the model's draws.
 .. figure:: datasheet/offset_histogram.png
    :width: 640px
 
-   Magnitude of the input-referred offset before and after trim, pooled over tt, ss_hot, ss_cold and ff_cold. Samples from the rows offset_pre and offset of the top bench at 32 mismatch samples (ocola_chain extracted, the rest schematic). Model draws from the model bench's runs at each corner (draws.csv and summary.txt). The half-normal takes the RMS of the four corners' model sigma.
+   Magnitude of the input-referred offset before and after trim, pooled over tt, ss_hot, ss_cold and ff_cold. Samples from the rows offset_pre and offset of the top bench at 32 mismatch samples (extracted). Model draws from the model bench's runs at each corner (draws.csv and summary.txt). The half-normal takes the RMS of the four corners' model sigma.
 
 .. end of generated: figure_offset_histogram
 
@@ -769,7 +883,7 @@ away from the chain while the offset is measured.
 .. figure:: datasheet/trace.png
    :width: 640px
 
-   Calibration with PRBS7 data present at the source. The panels show the trim code, the comparator's decision comp with short and cal_done above it, and the differential output, from 100 ns before the release of rst_n at 780 ns, top bench at tt (ocola_chain extracted, the rest schematic).
+   Calibration with 2.0 Vpp PRBS7 data present at the source. The panels show the trim code, the comparator's decision comp with short and cal_done above it, and the differential output, from 100 ns before the release of rst_n at 540 ns, top bench at tt with cal_amp = 2.0, the run of the row offset_isolation (extracted).
 
 .. end of generated: figure_trace
 
@@ -823,91 +937,91 @@ because the shunts carry no DC current.
 
    * - Corner
      - Code
-     - Gain (dB)
-     - Bandwidth (GHz)
-     - Peaking (dB)
+     - Gain from the pins (dB)
+     - Bandwidth from the source (GHz)
+     - Peaking from the pins (dB)
    * - tt
      - 0
-     - 33.65
-     - 1.575
+     - 34.30
+     - 1.466
      - 0.00
    * - tt
      - 1
-     - 33.65
-     - 1.658
+     - 34.30
+     - 1.543
      - 0.00
    * - tt
      - 2
-     - 33.65
-     - 1.758
+     - 34.30
+     - 1.638
      - 0.00
    * - tt
      - 3
-     - 33.65
-     - 1.880
+     - 34.30
+     - 1.759
      - 0.00
    * - ss_hot
      - 0
-     - 33.61
-     - 1.048
+     - 34.35
+     - 1.051
      - 0.00
    * - ss_hot
      - 1
-     - 33.61
-     - 1.072
+     - 34.35
+     - 1.077
      - 0.00
    * - ss_hot
      - 2
-     - 33.61
-     - 1.101
+     - 34.35
+     - 1.108
      - 0.00
    * - ss_hot
      - 3
-     - 33.61
-     - 1.136
+     - 34.35
+     - 1.145
      - 0.00
    * - ss_cold
      - 0
-     - 33.80
-     - 1.603
+     - 35.11
+     - 1.959
      - 0.00
    * - ss_cold
      - 1
-     - 33.80
-     - 1.690
+     - 35.11
+     - 2.071
      - 0.00
    * - ss_cold
      - 2
-     - 33.80
-     - 1.793
-     - 0.00
+     - 35.11
+     - 2.199
+     - 0.09
    * - ss_cold
      - 3
-     - 33.80
-     - 1.914
-     - 0.00
+     - 35.11
+     - 2.346
+     - 0.30
    * - ff_cold
      - 0
-     - 32.14
-     - 2.803
-     - 0.13
+     - 32.92
+     - 2.378
+     - 0.00
    * - ff_cold
      - 1
-     - 32.14
-     - 2.982
-     - 0.38
+     - 32.92
+     - 2.549
+     - 0.12
    * - ff_cold
      - 2
-     - 32.14
-     - 3.181
-     - 0.79
+     - 32.92
+     - 2.747
+     - 0.43
    * - ff_cold
      - 3
-     - 32.14
-     - 3.401
-     - 1.37
+     - 32.92
+     - 2.971
+     - 0.94
 
-The figures are measured from the raw files of the ac bench at every corner and code (ocola_chain extracted, the rest schematic), with 50 fF a side.
+The figures are measured from the raw files of the ac bench at every corner and code (extracted), with 50 fF a side. The bandwidth is referred to the open-circuit source behind 50 ohm a side and normalised to its own value at 1 MHz, as the eye and noise rows are.
 
 .. end of generated: codes
 
@@ -938,39 +1052,39 @@ table below gives the levels in full limiting at each corner.
      - High above rest (V)
      - Low below rest (V)
    * - tt
-     - 1.005
+     - 1.012
      - 1.800
-     - 0.839
-     - 1.921
-     - 1.320
-     - 0.795
-     - 0.166
+     - 0.851
+     - 1.898
+     - 1.325
+     - 0.788
+     - 0.162
    * - ss_hot
-     - 0.920
+     - 0.926
      - 1.710
-     - 0.728
-     - 1.964
-     - 1.219
-     - 0.790
-     - 0.192
+     - 0.737
+     - 1.945
+     - 1.224
+     - 0.784
+     - 0.189
    * - ss_cold
-     - 0.889
+     - 0.891
      - 1.710
-     - 0.745
-     - 1.931
-     - 1.227
-     - 0.821
-     - 0.145
+     - 0.743
+     - 1.935
+     - 1.226
+     - 0.819
+     - 0.148
    * - ff_cold
-     - 1.087
+     - 1.094
      - 1.890
-     - 0.950
-     - 1.880
-     - 1.420
-     - 0.803
-     - 0.137
+     - 0.961
+     - 1.858
+     - 1.426
+     - 0.796
+     - 0.133
 
-The levels are taken at the ends of a DC sweep of the gates over +-0.3 V in the model bench's block run at each corner (ocola_chain extracted, the rest schematic, 50 fF a side, trim 32), where every stage limits. The high level reaches 1.71 to 1.89 V and lies 0.79 to 0.82 V above the level at rest, while the low level lies only 0.14 to 0.19 V below it.
+The levels are taken at the ends of a DC sweep of the gates over +-0.3 V in the model bench's block run at each corner (every block extracted, 50 fF a side, trim 32), where every stage limits. The high level reaches 1.71 to 1.89 V and lies 0.78 to 0.82 V above the level at rest, while the low level lies only 0.13 to 0.19 V below it.
 
 .. end of generated: cdr_limiting
 
@@ -992,42 +1106,42 @@ levels of the eye bench are given below.
      - outn (high + low) / 2 (V)
      - Average of (outp + outn) / 2 (V)
    * - tt
-     - 1.494
-     - 0.913
-     - 1.457
-     - 0.909
-     - 1.102
-     - 1.204
-     - 1.183
-     - 1.155
-   * - ss_hot
-     - 1.318
-     - 0.835
-     - 1.264
-     - 0.829
-     - 0.907
-     - 1.077
-     - 1.046
-     - 1.014
-   * - ss_cold
-     - 1.577
-     - 0.787
      - 1.554
-     - 0.783
-     - 1.533
-     - 1.182
-     - 1.168
-     - 1.129
+     - 0.905
+     - 1.518
+     - 0.899
+     - 1.225
+     - 1.229
+     - 1.209
+     - 1.187
+   * - ss_hot
+     - 1.369
+     - 0.833
+     - 1.327
+     - 0.828
+     - 1.024
+     - 1.101
+     - 1.078
+     - 1.045
+   * - ss_cold
+     - 1.654
+     - 0.757
+     - 1.641
+     - 0.751
+     - 1.743
+     - 1.206
+     - 1.196
+     - 1.169
    * - ff_cold
-     - 1.561
-     - 0.990
-     - 1.522
+     - 1.649
+     - 0.991
+     - 1.618
      - 0.986
-     - 1.034
-     - 1.276
-     - 1.254
-     - 1.254
+     - 1.221
+     - 1.320
+     - 1.302
+     - 1.294
 
-The levels are the 2nd and 98th percentiles in time over the last 254 unit intervals of the eye bench at tt, ss_hot, ss_cold and ff_cold (ocola_chain extracted, the rest schematic). Over these corners the high levels of outp and outn lie 0.25 to 0.45 V above the average common mode, and their low levels 0.18 to 0.35 V below it.
+The levels are the 2nd and 98th percentiles in time over the last 254 unit intervals of the eye bench at tt, ss_hot, ss_cold and ff_cold (extracted). Over these corners the high levels of outp and outn lie 0.28 to 0.48 V above the average common mode, and their low levels 0.21 to 0.42 V below it.
 
 .. end of generated: cdr

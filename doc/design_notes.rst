@@ -958,9 +958,11 @@ residual is read after the release, and the yield counts residuals of
 1.0 mV or less.
 
 The table below gives the model bench's figures of the CI run at commit
-65714f7, the run behind the README's table. The transistors'
-bandwidth is taken from the open-circuit source, so it includes the input
-network and is lower than the ac bench's from the pins.
+65714f7, when the chain alone was drawn. The datasheet's section 4.2 gives
+the model's offsets and bandwidths against the transistors in the run behind
+the README's table, generated from it. The transistors' bandwidth is taken from
+the open-circuit source, so it includes the input network and is lower than
+the ac bench's from the pins.
 
 .. list-table::
    :header-rows: 1

@@ -264,9 +264,13 @@ and the run that covers it now, with every analog block drawn.
      - medium
      - Quiet calibration for the mismatch samples, data through calibration
        as a nominal run, PRBS sources that start at their window, eyes over
-       two PRBS7 periods at a 400 ps step limit.
-     - ``time .ci/run`` on a clean clone and the CPU table, design notes
-       section 7.
+       two PRBS7 periods at a 400 ps step limit. With all five blocks drawn
+       (234 CPU minutes), each extraction's parallel transistors merged
+       into one device and trtol restored on the decks with the logic
+       (design notes, section 2.39): 41.6 CPU minutes and 9 min 52 s on
+       8 cores.
+     - ``time .ci/run`` on a clean clone at 7fa0d58 and the CPU table,
+       design notes section 7.
    * - D6
      - ``make top`` failed on a fresh clone, because it built no layout.
      - low

@@ -44,8 +44,9 @@ def run_netlist(build, config, bench, where, label, cells):
     """What a run simulated: the model, the logic, or the netlist of each block.
 
     signoff labels every run of a configuration of kind models schematic
-    while one of its cells is, so the run's own cells.spice is read to see
-    whether it holds a drawn cell's extraction.
+    while one of its cells is, and configured where its cells name their own
+    extracted netlists, so the run's own cells.spice is read to see which
+    drawn cells it holds as extractions.
     """
     if bench == "model":
         return "model, fitted to block runs of the extracted blocks"
@@ -53,7 +54,7 @@ def run_netlist(build, config, bench, where, label, cells):
         return "RTL in Icarus"
     if bench == "flow":
         return "routed logic on sky130hd"
-    if label != "schematic":
+    if label not in ("schematic", "configured"):
         return netlist_text(label, cells)
 
     # a statistic over samples names its corner, and every sample runs the same deck
@@ -64,6 +65,8 @@ def run_netlist(build, config, bench, where, label, cells):
     text = path.read_text()
     drawn = [cell["name"] for cell in cells if cell.get("layout")
              and re.search(rf"^\* {cell['name']}, extracted", text, re.MULTILINE)]
+    if drawn and len(drawn) == len(cells):
+        return "extracted"
     return f"{' and '.join(drawn)} extracted, the rest schematic" if drawn else "schematic"
 
 

@@ -189,7 +189,7 @@ def test_electrical_row_names_its_worst_run(tmp_path):
     rows = [{"name": "gain", "figure": "ac.gain_db", "min": 30, "unit": "dB"}]
     values = {"gain": [("tt code=2", 33.65, "schematic"), ("ff_cold code=2", 32.14, "schematic")]}
     write_cells(tmp_path / "ocola/spec/ac/ff_cold_code_2", "* ocola_chain, extracted by Magic\n.subckt ocola_chain a b\n")
-    text = "\n".join(datasheet.electrical(fake_run(values, rows, tmp_path, [CHAIN]), []))
+    text = "\n".join(datasheet.electrical(fake_run(values, rows, tmp_path, [CHAIN, {"name": "ocola_comp"}]), []))
     assert "32.14 dB, worst of 2" in text
     assert "33.65 dB" in text
     assert "ac bench, ff_cold code=2, ocola_chain extracted, the rest schematic" in text

@@ -78,6 +78,20 @@ def test_run_netlist_reads_the_run_cells(tmp_path):
     assert results.run_netlist(tmp_path, "ocola", "model", "tt", "schematic", cells).startswith("model")
 
 
+def test_run_netlist_of_every_cell_extracted_is_extracted(tmp_path):
+    cells = [{"name": "ocola_chain", "layout": "build/layout/ocola_chain.gds"},
+             {"name": "ocola_comp", "layout": "build/layout/ocola_comp.gds"}]
+    run = tmp_path / "ocola/spec/top/tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* The cells of bench top\n* ocola_chain, extracted by the project\n"
+                                     "* ocola_comp, extracted by the project\n")
+    assert results.run_netlist(tmp_path, "ocola", "top", "tt", "configured", cells) == "extracted"
+    (run / "cells.spice").write_text("* The cells of bench top\n* ocola_chain, extracted by the project\n"
+                                     "* ocola_comp\n")
+    assert results.run_netlist(tmp_path, "ocola", "top", "tt", "configured", cells) == \
+        "ocola_chain extracted, the rest schematic"
+
+
 def test_run_netlist_without_cells_file(tmp_path):
     with pytest.raises(results.ResultsError):
         results.run_netlist(tmp_path, "ocola", "ac", "tt code=2", "schematic", [{"name": "ocola_chain", "layout": "x"}])
