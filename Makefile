@@ -128,12 +128,13 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl cells/%.spice
 # Magic's extraction through signoff's match, then each group of parallel
 # transistors as one device: the netlist that the configurations simulate.
 # A layout that does not match gets no netlist, and the build goes on so that
-# the lvs check of signoff run reports the mismatch.
+# the lvs check of signoff run reports the mismatch; any other failure of the
+# extraction leaves the netlist missing too, and every run that needs it fails.
 build/layout/%.merged.spice: build/layout/%.gds signoff/%.toml ocola/merge.py
 	rm -f $@ build/layout/extract/$*.spice
 	if signoff extract -D merged= --out build/layout/extract/$*.log --to build/layout/extract signoff/$*.toml $*; \
 	then python3 -m ocola.merge build/layout/extract/$*.spice $@; \
-	else echo "layout of $*: no match with its schematic, so no netlist to simulate"; fi
+	else echo "layout of $*: signoff extract wrote no netlist (its reason is above), so nothing can simulate it"; fi
 
 layout-png: doc/ocola_layout.png
 
