@@ -659,10 +659,11 @@ xtrtol, the merged netlists took 18 s and the unmerged ones 76 s, and both
 gave 0.1722 mV before trim, 0.1723 mV after, trim 32, 42.78 cycles and an
 eye of 0.958 UI (0.9578 merged, 0.9577 unmerged). Merging therefore moved
 no figure beyond its fourth digit, and xtrtol widened the eye by 0.006 UI.
-The power-up run at tt fell from 285 to 12 s with the same offset
-(0.1723 mV) and trim with and without xtrtol, the model bench at ff_cold
-from 171 to 67 s (70 s without xtrtol, with the same summary: yield 100 %,
-worst residual 0.230 mV, eye 0.9949 UI), and the largest-draw bench at
+The power-up run at tt took 12 s, against 285 s in the CPU table of
+commit 65714f7, with the same offset (0.1723 mV) and trim with and without
+xtrtol. The model bench at ff_cold took 67 s, against 171 s in that table
+(70 s without xtrtol, with the same summary: yield 100 %, worst residual
+0.230 mV, eye 0.9949 UI), and the largest-draw bench at
 ff_cold took 158 s for its 300 screens and one calibration. Section 7
 gives every bench's time in the CI run that followed.
 
