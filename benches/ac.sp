@@ -6,6 +6,8 @@ OCOLA small-signal testbench
 .include ../cells/ocola.spice
 .include fixture.inc
 .include tied.inc
+.include los_tied.inc
+.include stopped.inc
 
 vsp    sp  0  dc 0 ac 0.5
 vsn    sn  0  dc 0 ac -0.5

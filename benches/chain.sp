@@ -9,9 +9,12 @@ OCOLA gain chain bandwidth testbench
 .include ../cells/ocola_dac.spice
 .include ../cells/ocola_comp.spice
 .include ../cells/ocola_bias.spice
+.include ../cells/ocola_los.spice
 .include ../cells/ocola.spice
 .include fixture.inc
 .include tied.inc
+.include los_tied.inc
+.include stopped.inc
 
 vsp    sp  0  dc 0 ac 0.5
 vsn    sn  0  dc 0 ac -0.5

@@ -6,7 +6,15 @@ OCOLA eye testbench
 .include ../cells/ocola.spice
 .include fixture.inc
 .include tied.inc
+.include los_tied.inc
 .include prbs7.inc
+
+* 25 MHz clock, the LOS comparator deciding with its sign alternating as in
+* data mode
+vclk   clk       0  pulse(0 {vdd} 5n 100p 100p 19.9n 40n)
+vlen   los_en    0  {vdd}
+vlpos  los_pos_n 0  pulse(0 {vdd} 5.3n 100p 100p 39.9n 80n)
+vlneg  los_neg_n 0  pulse({vdd} 0 5.3n 100p 100p 39.9n 80n)
 
 * data starts after the operating point, so the coupling holds the mean level
 vden   den 0  pwl(0 0 10p 1)

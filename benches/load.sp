@@ -12,6 +12,8 @@ OCOLA load impedance testbench
 .include ../cells/ocola.spice
 .include fixture.inc
 .include tied.inc
+.include los_tied.inc
+.include stopped.inc
 
 vsp    sp  0  dc 0
 vsn    sn  0  dc 0

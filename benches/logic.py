@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path.cwd()
 RTL = ["rtl/ocola_cal.sv"]
-MODEL = ["benches/logic/ocola_chain_model.sv"]
+MODEL = ["benches/logic/ocola_chain_model.sv", "benches/logic/ocola_los_model.sv"]
 TIMEOUT_S = 300
 
 # ----------------------------------------------------------------------------
@@ -25,6 +25,7 @@ BENCHES = {
         "notes": [
             re.compile(r"residual over \d+ offsets: mean \S+, from \S+ to \S+ steps"),
             re.compile(r"\d+ checks, longest calibration \d+ cycles"),
+            re.compile(r"\d+ data windows, los fell \d+ times and rose \d+ times"),
         ],
     },
     "ocola_cal_reset_tb": {

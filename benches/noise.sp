@@ -6,6 +6,8 @@ OCOLA noise testbench
 .include ../cells/ocola.spice
 .include fixture.inc
 .include tied.inc
+.include los_tied.inc
+.include stopped.inc
 
 * KLU gives wrong noise, so the sparse solver is selected
 .options sparse

@@ -15,6 +15,10 @@ OCOLA power-up testbench
 * calibration to keep the run short, which the logic allows in reset and
 * once cal_done is high.
 vrst   rst_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 {t_rst} 0 {t_rst+100p} {vdd})
+
+* LOS threshold code 0
+vlev1  los_level1 0 0
+vlev0  los_level0 0 0
 vclkr  clkr  0 pulse(0 {vdd} {t_clk_on} 100p 100p {t_clk/2-100p} {t_clk})
 vclkw  clkw  0 pwl(0 0 {t_clk_on-10n} 0 {t_clk_on-9n} 1 {t_clk_off} 1 {t_clk_off+1n} 0)
 bclk   clk   0 v = v(clkr)*v(clkw)

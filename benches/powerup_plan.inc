@@ -8,8 +8,8 @@
 .param t_clk=40n
 .param t_rst=1m
 .param t_clk_on={t_rst-200n}
-.param t_clk_off={t_clk_on+2230n}
-.param t_post={t_rst+2100n}
+.param t_clk_off={t_clk_on+3230n}
+.param t_post={t_rst+3100n}
 .param t_post_up={t_post+80n}
 .param t_post_down={t_post+380n}
 .param t_post_end={t_post+680n}

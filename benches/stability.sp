@@ -6,6 +6,8 @@ OCOLA step-response testbench
 .include ../cells/ocola.spice
 .include fixture.inc
 .include tied.inc
+.include los_tied.inc
+.include stopped.inc
 .include stability_plan.inc
 
 * 2 mV open circuit gives 1 mV across the pins

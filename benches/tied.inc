@@ -1,8 +1,9 @@
 * ============================================================================
 * tied.inc   Logic ports held in data mode, trim 32
 * ============================================================================
+* The clock and the LOS comparator's controls are left to the deck, through
+* stopped.inc and los_tied.inc or sources of its own.
 
-vclk   clk     0  0
 vshort short   0  0
 vcen   comp_en 0  0
 vhalf  half    0  0

@@ -24,6 +24,10 @@ OCOLA whole-circuit testbench
 vclk   clk   0 pulse(0 {vdd} {t_clk_on} 100p 100p {t_clk/2-100p} {t_clk})
 vrst   rst_n 0 pwl(0 0 {t_rst} 0 {t_rst+100p} {vdd})
 
+* LOS threshold code 0
+vlev1  los_level1 0 0
+vlev0  los_level0 0 0
+
 * ramps and data windows
 vramp  ramp  0 pwl(0 0 {t_pre} 0 {t_pre_up} {-ramp_pre} {t_pre_down} {ramp_pre} {t_pre_end} {-ramp_pre} {t_rst} 0
 +                  {t_post} 0 {t_post_up} {-ramp_post} {t_post_down} {ramp_post} {t_post_end} {-ramp_post} {t_data} 0)

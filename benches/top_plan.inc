@@ -12,13 +12,13 @@
 .param t_pre_end   = 460n
 .param t_rst       = 540n
 .param t_clk_on    = 490n
-.param t_post      = 2340n
-.param t_post_up   = 2380n
-.param t_post_down = 2580n
-.param t_post_end  = 2780n
-.param t_data      = 2820n
+.param t_post      = 3340n
+.param t_post_up   = 3380n
+.param t_post_down = 3580n
+.param t_post_end  = 3780n
+.param t_data      = 3820n
 .param data_settle = 24n
-.param t_stop      = 3060n
+.param t_stop      = 4060n
 .param ramp_pre    = 40m
 .param ramp_post   = 10m
 .param data_amp    = 20m

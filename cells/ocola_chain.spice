@@ -94,7 +94,7 @@ xl    out   peak0 peak1 vdd vss ocola_load nf=6  l=0.5 rw=2.85 rl=0.61 rm=1 sw=2
 * voltages, because the bias makes nb and pb under replicas of stage 1.
 * Wire loads come from the extracted layout.
 
-.subckt ocola_chain gp gn outp outn injp injn nb pb peak0 peak1 vdd vss
+.subckt ocola_chain gp gn outp outn injp injn mid2p mid2n nb pb peak0 peak1 vdd vss
 
 * stage 1
 * The pair is wide for noise, with gm 22 mS at gm/ID 15 at tt. Its load keeps

@@ -61,7 +61,7 @@ sky130hd, as shown below.
 =======
 
 The IP has the pins listed below. Logic pins are 1.8 V CMOS. The levels of
-outp and outn are given in section 7.4.
+outp and outn are given in section 8.4.
 
 .. list-table::
    :header-rows: 1
@@ -142,10 +142,23 @@ outp and outn are given in section 7.4.
      - 0
      -
      - 63
+   * - los
+     - output
+     - high while the signal at the pins is below the LOS threshold, valid
+       once cal_done is high, high in reset
+     -
+     -
+     -
+   * - los_level[1:0]
+     - input
+     - LOS threshold code (section 7), taken at the end of a window
+     - 0
+     - 0
+     - 3
 
 The analog top cell ocola (cells/ocola.spice) and the calibration logic
 ocola_cal (rtl/ocola_cal.sv) are joined by the nets below. Every logic
-output drives inverters inside the analog blocks.
+output drives gates inside the analog blocks.
 
 .. list-table::
    :header-rows: 1
@@ -171,6 +184,26 @@ output drives inverters inside the analog blocks.
    * - peak[1:0]
      - peak1, peak0
      - peaking code, taken from the IP pins directly
+   * - los_en
+     - los_en
+     - lets clk reach the LOS comparator
+   * - los_hold_n
+     - los_hold_n
+     - low ties the LOS comparator's coupled inputs to their bias, through
+       the calibration
+   * - los_sel_n[5:0]
+     - los_selz_n, los_sel4_n to los_sel0_n
+     - one-hot reference tap, active low, los_selz_n for zero reference
+   * - los_pos_n, los_neg_n
+     - los_pos_n, los_neg_n
+     - sign of the reference, exactly one low
+   * - los_zero[5:0], los_zero_n[5:0]
+     - los_z5 to los_z0, los_zb5 to los_zb0
+     - zero code of the LOS comparator and its complement
+   * - los_comp
+     - los_comp
+     - LOS comparator decision, high when the coupled signal plus the zero
+       and the reference is above zero
 
 3. Operating conditions
 =======================
@@ -858,21 +891,30 @@ cycle, from the first rising edge after rst_n rises.
      - 6 x 6
      - comp_en is asserted. For each bit the trial bit is set, the chain
        settles for one cycle, and five comparisons decide the bit.
+   * - LOS bits 5 to 0
+     - 6 x 4
+     - comp_en is deasserted and los_en asserted, with the inputs still
+       tied and the LOS comparator's coupled inputs held at their bias. The
+       zero reference is selected. For each bit of los_zero the trial bit
+       is set, one cycle settles, and three comparisons decide the bit.
    * - Release
      - 2
-     - half_step, short and comp_en are deasserted and the inputs are
-       reconnected.
+     - half_step, short and los_en are deasserted and the inputs are
+       reconnected. The LOS inputs stay held while stage 2 settles.
    * - Done
      -
      - cal_done is asserted, and cal_limit is asserted if trim is 0 or 63.
-       trim is held until rst_n falls.
+       los_hold_n rises and the LOS comparator decides on every cycle.
+       trim and los_zero are held until rst_n falls.
 
-cal_done rises on the 43rd rising edge after rst_n rises, 42 cycles or
-1.68 us after the first, against the specification's 96 cycles. The cal_cycles row of section 4.1 is measured from
-the release of rst_n, so it adds the time to the first rising edge of clk.
-The comparator's clock is gated off in data mode, so it neither kicks back
-into the output nor adds noise. clk may stop while rst_n is low and once
-cal_done is high.
+cal_done rises on the 67th rising edge after rst_n rises, 66 cycles or
+2.64 us after the first, against the specification's 96 cycles. The
+cal_cycles row of section 4.1 is measured from the release of rst_n, so it
+adds the time to the first rising edge of clk. The offset comparator's
+clock is gated off in data mode, so it neither kicks back into the output
+nor adds noise. The LOS comparator decides on every cycle in data mode, so
+clk must run for los to follow the signal. clk may stop while rst_n is
+low.
 
 The calibration of the top bench at tt with 2.0 Vpp PRBS7 data on the
 source throughout is shown below. The open series switches keep the data
@@ -887,10 +929,81 @@ away from the chain while the offset is measured.
 
 .. end of generated: figure_trace
 
-7. Application information
+7. Loss-of-signal detector
 ==========================
 
-7.1 Input coupling
+The loss-of-signal detector senses stage 2's outputs, where the chain is
+still linear at the highest level, through a second clocked comparator
+(ocola_los). The comparator has two input pairs whose currents add: a
+signal pair coupled to stage 2 through 100 fF with a high-pass corner well
+under 1 MHz, and a reference pair on a ladder of res_high_po units fed by a
+current mirrored from ibias. The coupling removes stage 2's DC offset, so
+neither the trim nor the half step moves the detector's zero. The
+comparator's own offset is trimmed by a six-bit zero DAC at the end of the
+start-up calibration (section 6).
+
+In data mode the logic clocks the comparator on every cycle of clk and
+alternates the reference's sign, so successive decisions ask whether stage
+2's output is above +Vth and below -Vth. A decision is a hit when the answer
+is yes. The signal is present in a window of 256 decisions (10.24 us) that
+holds 8 hits or more. los falls at the end of a window with the signal and
+rises at the end of a window without it, so it answers within two windows.
+While los is high the reference is one tap, 3 dB, higher, which gives the
+hysteresis. los_level may change at any time and takes effect at the end of
+the window in progress.
+
+The levels of the four codes are given below, differential peak to peak at
+the pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - los_level
+     - los rises at (mVpp)
+     - los falls at (mVpp)
+   * - 0
+     - 4.0
+     - 5.6
+   * - 1
+     - 5.6
+     - 8.0
+   * - 2
+     - 8.0
+     - 11.3
+   * - 3
+     - 11.3
+     - 16.0
+
+The levels measured at every corner are listed below.
+
+.. generated: los_levels, by python3 -m ocola.datasheet from the sign-off run, do not edit
+.. end of generated: los_levels
+
+The thresholds are measured on the transistors at each corner, on square
+plateaus through the whole amplifier, and the comparator's input is
+recorded over two periods of PRBS7 at 16 mVpp. The share of hits at each
+amplitude follows from the two, and the real logic then runs in Icarus
+on a comparator model drawn from them. The share of hits against
+amplitude is shown below.
+
+.. generated: figure_los_share, by python3 -m ocola.datasheet from the sign-off run, do not edit
+.. end of generated: figure_los_share
+
+The transfer from amplitude to los at tt is shown below for every code.
+
+.. generated: figure_los_transfer, by python3 -m ocola.datasheet from the sign-off run, do not edit
+.. end of generated: figure_los_transfer
+
+With strong data a window holds about 45 % hits with a clock free against
+the data and about 25 % with a clock locked to it at the bit boundary, so a
+window of strong data never fails. The los_false row counts the edges of
+los over 10^6 decisions with a free clock and with clocks locked at mid-bit
+and at the bit boundary.
+
+8. Application information
+==========================
+
+8.1 Input coupling
 ------------------
 
 The inputs are AC-coupled off chip with at most 100 nF on each side. With a
@@ -899,7 +1012,7 @@ termination in series, so the high-pass corner is 1/(2 pi x 100 ohm x
 100 nF), 15.9 kHz. A smaller capacitor raises the corner and shortens the
 charging time at power-up.
 
-7.2 Power-up and rst_n
+8.2 Power-up and rst_n
 ----------------------
 
 At power-up the coupling capacitors charge from vcm through the 50 ohm
@@ -917,7 +1030,7 @@ that leaves reset one edge late still starts the search with the inputs
 isolated. The data path stays connected while rst_n is low, untrimmed, and
 trim holds 32.
 
-7.3 Choice of peaking code
+8.3 Choice of peaking code
 --------------------------
 
 The rows of section 4.1 take the default code 2, except peaking and
@@ -1025,7 +1138,7 @@ The figures are measured from the raw files of the ac bench at every corner and 
 
 .. end of generated: codes
 
-7.4 CDR interface
+8.4 CDR interface
 -----------------
 
 outp and outn are CML outputs. The rows are specified with 50 fF on each

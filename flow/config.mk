@@ -35,5 +35,9 @@ export HOLD_SLACK_MARGIN = 0.1
 # Floorplan and run
 # ----------------------------------------------------------------------------
 
-export CORE_UTILIZATION = 30
+# The die is fixed, because at 30 % utilisation a met4 strap fell on the
+# core's right edge and its vias broke met3 spacing to the pins beside it.
+# This die leaves the last strap 5 um inside the core.
+export DIE_AREA         = 0 0 125 125
+export CORE_AREA        = 5 5 120 120
 export NUM_CORES        = 2

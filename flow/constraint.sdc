@@ -27,10 +27,15 @@ set_timing_derate -late  -net_delay  1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# The comparator's latch changes only after clk falls, so comp is timed from
-# the falling edge with up to 10 ns to resolve.
-set_input_delay -clock clk -clock_fall -max 10.0 [get_ports comp]
-set_input_delay -clock clk -clock_fall -min 0.5  [get_ports comp]
+# The comparators' latches change only after clk falls, so comp and
+# los_comp are timed from the falling edge with up to 10 ns to resolve.
+set_input_delay -clock clk -clock_fall -max 10.0 [get_ports {comp los_comp}]
+set_input_delay -clock clk -clock_fall -min 0.5  [get_ports {comp los_comp}]
+
+# los_level is a static pin read through two flops. It is timed as an
+# input of clk only so that the wire to the first flop stays short.
+set_input_delay -clock clk -max 10.0 [get_ports {los_level[*]}]
+set_input_delay -clock clk -min 0.5  [get_ports {los_level[*]}]
 
 # The DAC, switches and comparator gate settle while clk is high, so every
 # output must be stable 10 ns after the rising edge.

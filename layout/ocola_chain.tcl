@@ -695,7 +695,7 @@ foreach core $cores load $loads column $columns {
         path $out_n metal3 0.5 $between $n_out $between $n_in
         drop $out_n 3 4 $between $n_in
         path $out_n metal4 0.4 $between $n_in [expr {[dict get $next middle] + $feed}] $n_in
-        if {$index == 0} {
+        if {$index <= 1} {
             label_at $out_p metal4 [expr {$between - 0.3}] [expr {$p_level - 0.15}] [expr {$between + 0.3}] [expr {$p_level + 0.15}]
             label_at $out_n metal4 [expr {$between - 1.2}] [expr {$n_out - 0.15}] [expr {$between - 0.6}] [expr {$n_out + 0.15}]
         }

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, raw, results
+from . import losstats, measure, raw, results
 from .post import PERIOD, plan
 from .prbs import UNIT
 
@@ -647,6 +647,102 @@ def trace_figure(run, path):
 # Document
 # ----------------------------------------------------------------------------
 
+
+# ----------------------------------------------------------------------------
+# Loss of signal
+# ----------------------------------------------------------------------------
+
+LOS_TAPS = 5
+
+
+def los_measured(run, corner):
+    folder = run_folder(run.folder, "ocola", "los", corner)
+    path = folder / f"{losstats.BENCH}.log"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    try:
+        return losstats.parse(path.read_text())
+    except losstats.LosStatsError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def los_share(run, corner):
+    """Share of hits against amplitude for every tap, as the los bench wrote it."""
+    path = run_folder(run.folder, "ocola", "los", corner) / "share.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    with open(path) as handle:
+        rows = list(csv.reader(handle))
+    header = ["amplitude_mvpp"] + [f"tap{tap}" for tap in range(LOS_TAPS)]
+    if not rows or rows[0] != header or len(rows) < 3:
+        raise DatasheetError(f"{path}: not a share table")
+    try:
+        table = np.array([[float(value) for value in row] for row in rows[1:]])
+    except ValueError:
+        raise DatasheetError(f"{path}: a value is not a number") from None
+    if table.shape[1] != len(header) or not np.all(np.isfinite(table)):
+        raise DatasheetError(f"{path}: a row is short or not finite")
+    return table[:, 0], table[:, 1:]
+
+
+def los_levels(run):
+    lines = []
+    for corner in CORNERS:
+        levels = los_measured(run, corner)["levels"]
+        for code in CODES:
+            found = levels[code]
+            lines.append([corner, str(code), f"{losstats.RISE_MVPP[code]:.1f}", f"{found['rise_mvpp']:.2f}",
+                          f"{found['fall_mvpp']:.2f}",
+                          f"{20 * math.log10(found['fall_mvpp'] / found['rise_mvpp']):.2f}",
+                          f"{found['response_rise_us']:.1f}", f"{found['response_fall_us']:.1f}"])
+    text = list_table(["Corner", "Code", "Table rise (mVpp)", "Rise (mVpp)", "Fall (mVpp)", "Hysteresis (dB)",
+                       "los rises after (us)", "los falls after (us)"], lines)
+    return text + ["", f"The levels and responses come from the real logic in Icarus on the comparator model of "
+                   f"the {run_text(run, 'ocola', 'los', CORNERS, 'every corner, nominal devices')}. "
+                   f"Amplitudes are differential peak to peak at the pins, and the responses are the worst of "
+                   f"eight events each way at twice the fall level."]
+
+
+def los_share_figure(run, path):
+    figure, axes = new_figure(2, 2, sharex=True, sharey=True)
+    for axis, corner in zip(axes.flat, CORNERS):
+        amplitude, shares = los_share(run, corner)
+        for tap in range(LOS_TAPS):
+            axis.semilogx(amplitude, 100 * shares[:, tap], label=f"tap {tap}")
+        axis.axhline(100 * 8 / 256, color="black", linewidth=0.6, linestyle=":")
+        axis.set_title(corner, fontsize=9)
+        axis.grid(True, which="both", linewidth=0.3)
+    for axis in axes[1]:
+        axis.set_xlabel("Amplitude at the pins (mVpp)")
+    for axis in axes[:, 0]:
+        axis.set_ylabel("Hits (%)")
+    axes[0, 0].legend(fontsize=7)
+    save(figure, path)
+    return ("Share of hits against the PRBS7 amplitude at the pins for each reference tap, the sign alternating "
+            "and the clock free against the data, from the thresholds and waveform of the "
+            f"{run_text(run, 'ocola', 'los', CORNERS, 'every corner')}. The dotted line is 8 hits in 256.")
+
+
+def los_transfer_figure(run, path, corner="tt"):
+    figure, axis = new_figure()
+    levels = los_measured(run, corner)["levels"]
+    for code in CODES:
+        rise, fall = levels[code]["rise_mvpp"], levels[code]["fall_mvpp"]
+        low, high = rise / 2, fall * 2
+        line, = axis.semilogx([low, fall, fall, high], [1 + code * 1.5, 1 + code * 1.5, code * 1.5, code * 1.5],
+                              label=f"code {code}")
+        axis.semilogx([high, rise, rise, low], [code * 1.5, code * 1.5, 1 + code * 1.5, 1 + code * 1.5],
+                      color=line.get_color(), linestyle="--")
+    axis.set_xlabel("Amplitude at the pins (mVpp)")
+    axis.set_ylabel("los, offset by code")
+    axis.set_yticks([])
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    save(figure, path)
+    return ("los against the amplitude at the pins for every code, rising amplitude solid and falling dashed, "
+            f"from the real logic on the comparator model of the {run_text(run, 'ocola', 'los', [corner], corner)}.")
+
+
 def generate(document, run_path, model_folder):
     run = Run(run_path)
     pending = pending_keys()
@@ -655,12 +751,14 @@ def generate(document, run_path, model_folder):
 
     blocks = {"electrical": electrical(run, pending), "codes": codes(run), "cdr": cdr(run), "cdr_limiting": cdr_limiting(run, model_folder),
               "offset": offsets(run, model_folder, models),
-              "model_bandwidth": model_bandwidth(model_folder, models)}
+              "model_bandwidth": model_bandwidth(model_folder, models), "los_levels": los_levels(run)}
     makers = {"gain": lambda path: gain_figure(run, path),
               "eye": lambda path: eye_figure(run, path),
               "noise": lambda path: noise_figure(run, path),
               "offset_histogram": lambda path: offset_figure(run, path, model_folder, models),
-              "trace": lambda path: trace_figure(run, path)}
+              "trace": lambda path: trace_figure(run, path),
+              "los_share": lambda path: los_share_figure(run, path),
+              "los_transfer": lambda path: los_transfer_figure(run, path)}
     scratch = Path(tempfile.mkdtemp(prefix="datasheet"))
     try:
         for name, make in makers.items():

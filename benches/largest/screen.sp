@@ -7,6 +7,8 @@ OCOLA largest-draw bench, pre-trim offset of one draw
 .include @NETLIST@
 .include @ROOT@/cells/ocola.spice
 .include @ROOT@/benches/tied.inc
+.include @ROOT@/benches/los_tied.inc
+.include @ROOT@/benches/stopped.inc
 .include @ROOT@/benches/model/fixture.inc
 
 * output held at zero by the source

@@ -7,6 +7,8 @@ OCOLA model bench, block runs of the chain and the DAC's ends
 .include @NETLIST@
 .include @ROOT@/cells/ocola.spice
 .include @ROOT@/benches/tied.inc
+.include @ROOT@/benches/los_tied.inc
+.include @ROOT@/benches/stopped.inc
 .include @ROOT@/benches/model/fixture.inc
 
 * The bias's operating point needs gmin stepping from scratch, at every

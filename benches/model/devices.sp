@@ -13,8 +13,11 @@ OCOLA model bench, operating point of every matched device
 .include @ROOT@/cells/ocola_dac.spice
 .include @ROOT@/cells/ocola_comp.spice
 .include @ROOT@/cells/ocola_bias.spice
+.include @ROOT@/cells/ocola_los.spice
 .include @ROOT@/cells/ocola.spice
 .include @ROOT@/benches/tied.inc
+.include @ROOT@/benches/los_tied.inc
+.include @ROOT@/benches/stopped.inc
 .include @ROOT@/benches/model/fixture.inc
 
 * A second comparator, both inputs on one node, evaluates from 5 ns

@@ -18,7 +18,10 @@ bcode  code 0  v = (v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5)) /
 vclk   clk  0  pulse(0 @VDD@ 20n 100p 100p 19.9n 40n)
 
 * comparator: evaluates on the falling clock edge while comp_en is high
-abin   [clk rst_n comp] [dclk drst dlevel] bridge_in
+* The model has no LOS comparator, so its decision and code are held low and
+* the LOS search runs its cycles to the top code.
+vlos   lostie 0  0
+abin   [clk rst_n comp lostie lostie lostie] [dclk drst dlevel dlos_comp dlevel1 dlevel0] bridge_in
 .model bridge_in adc_bridge(in_low=@HALF@ in_high=@HALF@ rise_delay=10p fall_delay=10p)
 aclkb  dclk dclkb inverter
 .model inverter d_inverter(rise_delay=10p fall_delay=10p)
@@ -29,7 +32,10 @@ alatch dlevel dstrobe null null dcomp null latch
 
 * calibration logic, compiled into the run folder. The path is relative,
 * because ngspice lowers the case of a model's string parameters.
-acal   [dclk drst dcomp] [dshort dcomp_en dhalf ddone dlimit dt5 dt4 dt3 dt2 dt1 dt0] ocola_cal
+acal   [dclk drst dcomp dlos_comp dlevel1 dlevel0]
++      [dshort dcomp_en dhalf ddone dlimit dt5 dt4 dt3 dt2 dt1 dt0
++       dlos dlos_en dlos_hold dls5 dls4 dls3 dls2 dls1 dls0 dlos_pos dlos_neg
++       dlz5 dlz4 dlz3 dlz2 dlz1 dlz0 dlzb5 dlzb4 dlzb3 dlzb2 dlzb1 dlzb0] ocola_cal
 .model ocola_cal d_cosim simulation="ivlng" sim_args=["ocola_cal"]
 
 about  [dshort dhalf ddone dlimit dt5 dt4 dt3 dt2 dt1 dt0]

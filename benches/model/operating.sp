@@ -7,6 +7,8 @@ OCOLA model bench, operating point of the whole circuit
 .include @NETLIST@
 .include @ROOT@/cells/ocola.spice
 .include @ROOT@/benches/tied.inc
+.include @ROOT@/benches/los_tied.inc
+.include @ROOT@/benches/stopped.inc
 .include @ROOT@/benches/model/fixture.inc
 
 .control
