@@ -23,7 +23,7 @@ vsn    sn  0  dc 0
 * ----------------------------------------------------------------------------
 
 bh1    h1  0  v = v(xdut.injp)
-bh2    h2  0  v = v(xdut.xchain.mid2p)
+bh2    h2  0  v = v(xdut.mid2p)
 bh3    h3  0  v = v(xdut.xchain.mid3p)
 bh4    h4  0  v = v(outp)
 

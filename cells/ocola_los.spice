@@ -32,8 +32,10 @@ cbp   gp     vss    2f
 cbn   gn     vss    2f
 
 * hold switches
-xhp   gp     hold_n vbp    vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xhn   gn     hold_n vbn    vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xhep  gp     eval   hp     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xhen  gn     eval   hn     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xhp   hp     hold_n vbp    vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xhn   hn     hold_n vbn    vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * pseudo-resistors
 xpp1  gp     prg    prp    vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.122 as=0.122 pd=1.42  ps=1.42
@@ -152,26 +154,34 @@ xls   b4     nbd    vss    vss    sky130_fd_pr__nfet_01v8     w=0.5   l=4     ad
 * ----------------------------------------------------------------------------
 
 * upper taps onto ra
-xma5  ra     selz_n m      vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xma0  ra     sel0_n a0     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xma1  ra     sel1_n a1     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xma2  ra     sel2_n a2     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xma3  ra     sel3_n a3     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xma4  ra     sel4_n a4     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xma5  ra     selz_n m      vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xma0  ra     sel0_n a0     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xma1  ra     sel1_n a1     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xma2  ra     sel2_n a2     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xma3  ra     sel3_n a3     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xma4  ra     sel4_n a4     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
 
 * lower taps onto rb
-xmb5  rb     selz_n m      vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xmb0  rb     sel0_n b0     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xmb1  rb     sel1_n b1     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xmb2  rb     sel2_n b2     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xmb3  rb     sel3_n b3     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xmb4  rb     sel4_n b4     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xmb5  rb     selz_n m      vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xmb0  rb     sel0_n b0     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xmb1  rb     sel1_n b1     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xmb2  rb     sel2_n b2     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xmb3  rb     sel3_n b3     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xmb4  rb     sel4_n b4     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
 
 * crossbar
-xxp1  refp   pos_n  ra     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xxn1  refn   pos_n  rb     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xxp2  refp   neg_n  rb     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xxn2  refn   neg_n  ra     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xxp1  sp     pos_n  ra     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xxn1  sn     pos_n  rb     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xxp2  sp     neg_n  rb     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xxn2  sn     neg_n  ra     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+
+* reference sampled onto matched capacitors
+xsap  refp   eval   sp     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xsan  refn   eval   sn     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xcrp  vss    refp   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrn  vss    refn   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+cbrp  refp   vss    2f
+cbrn  refn   vss    2f
 
 * ----------------------------------------------------------------------------
 * StrongARM latch

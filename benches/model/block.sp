@@ -26,7 +26,7 @@ set num_threads=1
 dc vsp -0.3 0.3 0.005
 let gates  = v(xdut.gp) - v(xdut.gn)
 let stage1 = v(xdut.injp) - v(xdut.injn)
-let stage2 = v(xdut.xchain.mid2p) - v(xdut.xchain.mid2n)
+let stage2 = v(xdut.mid2p) - v(xdut.mid2n)
 let stage3 = v(xdut.xchain.mid3p) - v(xdut.xchain.mid3n)
 let stage4 = v(outp) - v(outn)
 write dc.raw gates stage1 stage2 stage3 stage4 v(outp) v(outn)
@@ -40,7 +40,7 @@ foreach code 0 1 2 3
   let pins   = v(inp) - v(inn)
   let gates  = v(xdut.gp) - v(xdut.gn)
   let stage1 = v(xdut.injp) - v(xdut.injn)
-  let stage2 = v(xdut.xchain.mid2p) - v(xdut.xchain.mid2n)
+  let stage2 = v(xdut.mid2p) - v(xdut.mid2n)
   let stage3 = v(xdut.xchain.mid3p) - v(xdut.xchain.mid3n)
   let stage4 = v(outp) - v(outn)
   write ac_code{$code}.raw source pins gates stage1 stage2 stage3 stage4
