@@ -32,10 +32,10 @@ cbp   gp     vss    2f
 cbn   gn     vss    2f
 
 * hold switches
-xhep  gp     eval   hp     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xhen  gn     eval   hn     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xhp   hp     hold_n vbp    vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xhn   hn     hold_n vbn    vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xhep  gp     eval   hp     vbs    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xhen  gn     eval   hn     vbs    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xhp   hp     hold_n vbp    vbs    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xhn   hn     hold_n vbn    vbs    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * pseudo-resistors
 xpp1  gp     prg    prp    vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.122 as=0.122 pd=1.42  ps=1.42
@@ -45,22 +45,23 @@ xpn2  vbn    prg    prn    vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad
 
 * replica bias
 xprf  prg    nbd    vss    vss    sky130_fd_pr__nfet_01v8     w=0.5   l=16    ad=0.145 as=0.145 pd=1.58  ps=1.58
-xprd  prg    prg    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=1     m=64 mult=64
+xprd  prg    prg    vbs    vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=1     m=64 mult=64
 +     ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ----------------------------------------------------------------------------
 * Zero network
 * ----------------------------------------------------------------------------
 
-* side resistors, 3.5 units each
-xrp1  vdd    zp1    vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5
+* shared resistor
+xrs   vdd    vbs    vss    sky130_fd_pr__res_high_po   w=0.69  l=12
+
+* side resistors, 3 units each
+xrp1  vbs    zp1    vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5
 xrp2  zp1    zp2    vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5
-xrp3  zp2    zp3    vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5
-xrp4  zp3    vbp    vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5   m=2  mult=2
-xrn1  vdd    zn1    vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5
+xrp3  zp2    vbp    vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5
+xrn1  vbs    zn1    vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5
 xrn2  zn1    zn2    vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5
-xrn3  zn2    zn3    vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5
-xrn4  zn3    vbn    vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5   m=2  mult=2
+xrn3  zn2    vbn    vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5
 
 * binary current DAC
 xd0   n0     nbd    vss    vss    sky130_fd_pr__nfet_01v8     w=0.5   l=16    ad=0.145 as=0.145 pd=1.58  ps=1.58
@@ -76,31 +77,28 @@ xd5   n5     nbd    vss    vss    sky130_fd_pr__nfet_01v8     w=0.5   l=16    m=
 +     ad=0.145 as=0.145 pd=1.58  ps=1.58
 
 * steering switches
-xz0p  vbp    z0     n0     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xz0n  vbn    zb0    n0     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xz1p  vbp    z1     n1     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xz1n  vbn    zb1    n1     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xz2p  vbp    z2     n2     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xz2n  vbn    zb2    n2     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xz3p  vbp    z3     n3     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xz3n  vbn    zb3    n3     vdd    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xz4p  vbp    z4     n4     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xz4n  vbn    zb4    n4     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xz5p  vbp    z5     n5     vdd    sky130_fd_pr__pfet_01v8     w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94  ps=3.94
-xz5n  vbn    zb5    n5     vdd    sky130_fd_pr__pfet_01v8     w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94  ps=3.94
+xz0p  vbp    z0     n0     vbp    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xz0n  vbn    zb0    n0     vbn    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xz1p  vbp    z1     n1     vbp    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xz1n  vbn    zb1    n1     vbn    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xz2p  vbp    z2     n2     vbp    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xz2n  vbn    zb2    n2     vbn    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xz3p  vbp    z3     n3     vbp    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xz3n  vbn    zb3    n3     vbn    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xz4p  vbp    z4     n4     vbp    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xz4n  vbn    zb4    n4     vbn    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xz5p  vbp    z5     n5     vbp    sky130_fd_pr__pfet_01v8     w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94  ps=3.94
+xz5n  vbn    zb5    n5     vbn    sky130_fd_pr__pfet_01v8     w=1.68  l=0.15  ad=0.487 as=0.487 pd=3.94  ps=3.94
 
 * ----------------------------------------------------------------------------
 * Level ladder
 * ----------------------------------------------------------------------------
 
-* head, 7 units
-xh1   vdd    h1     vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5
+* head, 4 units
+xh1   vbs    h1     vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5
 xh2   h1     h2     vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5
 xh3   h2     h3     vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5
-xh4   h3     h4     vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5
-xh5   h4     h5     vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5
-xh6   h5     h6     vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5
-xh7   h6     a4     vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5
+xh4   h3     a4     vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5
 
 * upper half
 xu20  a4     u19    vss    sky130_fd_pr__res_high_po   w=2.85  l=1.5
@@ -154,30 +152,30 @@ xls   b4     nbd    vss    vss    sky130_fd_pr__nfet_01v8     w=0.5   l=4     ad
 * ----------------------------------------------------------------------------
 
 * upper taps onto ra
-xma5  ra     selz_n m      vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xma0  ra     sel0_n a0     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xma1  ra     sel1_n a1     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xma2  ra     sel2_n a2     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xma3  ra     sel3_n a3     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xma4  ra     sel4_n a4     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xma5  ra     selz_n m      vbs    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xma0  ra     sel0_n a0     vbs    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xma1  ra     sel1_n a1     vbs    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xma2  ra     sel2_n a2     vbs    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xma3  ra     sel3_n a3     vbs    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xma4  ra     sel4_n a4     vbs    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
 
 * lower taps onto rb
-xmb5  rb     selz_n m      vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xmb0  rb     sel0_n b0     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xmb1  rb     sel1_n b1     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xmb2  rb     sel2_n b2     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xmb3  rb     sel3_n b3     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xmb4  rb     sel4_n b4     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xmb5  rb     selz_n m      vbs    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xmb0  rb     sel0_n b0     vbs    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xmb1  rb     sel1_n b1     vbs    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xmb2  rb     sel2_n b2     vbs    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xmb3  rb     sel3_n b3     vbs    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xmb4  rb     sel4_n b4     vbs    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
 
 * crossbar
-xxp1  sp     pos_n  ra     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xxn1  sn     pos_n  rb     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xxp2  sp     neg_n  rb     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xxn2  sn     neg_n  ra     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xxp1  sp     pos_n  ra     vbs    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xxn1  sn     pos_n  rb     vbs    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xxp2  sp     neg_n  rb     vbs    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xxn2  sn     neg_n  ra     vbs    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
 
 * reference sampled onto matched capacitors
-xsap  refp   eval   sp     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
-xsan  refn   eval   sn     vdd    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xsap  refp   eval   sp     vbs    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
+xsan  refn   eval   sn     vbs    sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244 as=0.244 pd=2.26  ps=2.26
 xcrp  vss    refp   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcrn  vss    refn   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 cbrp  refp   vss    2f

@@ -54,7 +54,7 @@ sky130hd, as shown below.
 .. figure:: ocola_cal_layout.png
    :width: 400px
 
-   Routed calibration logic ocola_cal, 67.1 um square, from flow/run.py in
+   Routed calibration logic ocola_cal, 125 um square, from flow/run.py in
    the sign-off run. The picture is made by ``make flow-png``.
 
 2. Pins

@@ -678,6 +678,38 @@ the chain's schematic, which the load script draws, so that LVS passes and
 the peaking row must catch it (3.68 dB at ff_cold code 3 in a ``signoff sim``
 of the ac bench on a patched copy).
 
+2.40 Co-simulation stalled by a wide output vector
+--------------------------------------------------
+
+With the LOS outputs the logic's output vector grew from 11 to 34 bits, and
+the top bench stopped advancing at the first change of an output. A
+pass-through module with 32 outputs ran 400 ns in 0.02 s on this machine,
+and the same module with 33 outputs stalled at its first edge until the
+time-out. Two output vectors of 17 bits each, listed one after the other in
+the A-device's bracket, map in the declared order and run normally, so the
+wrapper and the LOS bench's sequencer now split their outputs in two.
+
+2.41 Breakpoints of an idle PRBS source
+---------------------------------------
+
+The first LOS transistor run took 30 s for its 4 us, at about 120 ps a
+step even while the source was quiet, because its PRBS source repeated from
+time zero and its edges set breakpoints through the whole run. The source
+now holds only the periods of the PRBS phase and starts with it, as the top
+bench's does.
+
+2.42 LOS thresholds taken against the held zero
+-----------------------------------------------
+
+The zero DAC moves the bias of the coupled inputs, so the coupled voltage
+carries the zero as a DC level. The first thresholds and waveform table were
+taken on that voltage, which was right at the nominal corner (zero near
+mid-scale) and off by up to 50 mV in mismatch samples. The bench now takes
+the signal as the coupled voltage less its level at the end of the zero
+search. The mismatch samples then showed the next fault, still open: the
+zero found while the inputs are held moves by 2 to 8 mV once they are
+released (section 10).
+
 3. Budgets not yet met
 ======================
 
@@ -1012,27 +1044,141 @@ codes near mid-scale are missing.
 
 The logic's testbench (benches/logic/ocola_cal_tb.sv) runs rtl/ocola_cal.sv
 in Icarus around a behavioural chain with a 0.4 mV step, a gain of 79 and a
-comparator with 1 mV of offset. Its 1983 checks cover every code from 0 to
-63 and offsets beyond both ends (cal_limit), a sweep of 167 offsets across
-the range, each of the 36 decisions inverted in turn, pairs of inverted
-decisions, resets at eight points of the search, the clock stopped in reset
-and after cal_done, and the 96-cycle limit. In the sign-off run it gave no
-failure, the longest calibration took 43 rising edges from the release, and
-the swept residuals ran from -0.53 to +0.46 steps with a mean of -0.037
-steps. A half-step cell drawn the wrong way would move that mean by half a
-step, and the bench allows 0.1. The reset test checks every output bit
-after reset with the clock running, and none was unknown. The comp_sense
-fault fails 876 checks.
+comparator with 1 mV of offset, and a behavioural LOS comparator
+(benches/logic/ocola_los_model.sv). Its 3987 checks cover every code from 0
+to 63 and offsets beyond both ends (cal_limit), a sweep of 167 offsets
+across the range, each of the 36 decisions inverted in turn, pairs of
+inverted decisions, resets at points of both searches and of data mode, the
+clock stopped in reset and after cal_done, and the 96-cycle limit. For the
+LOS part they cover the zero search at every code and beyond both ends with
+each of its 24 decisions inverted, every output in every state, the sign and
+tap with and without los, the window rule at 7 and 8 hits and at decisions
+256 and 257, and los_level changing within a window. In a run of
+benches/logic.py no check failed, the longest calibration took 67 rising
+edges from the release, and the swept residuals ran from -0.53 to +0.46
+steps with a mean of -0.037 steps. A half-step cell drawn the wrong way
+would move that mean by half a step, and the bench allows 0.1. The reset
+test checks all 34 output bits at every falling edge, with resets in both
+searches and in data mode, and none was unknown. The comp_sense fault fails
+876 checks of the previous bench and the los_window fault fails 10.
 
 The flow script (flow/run.py) takes the RTL through the stock flow on
-sky130hd at 30 % utilisation, with its slow and fast Liberty views as the
+sky130hd on a die of 125 um square, with its slow and fast Liberty views as the
 flow's two corners and a hold margin of 0.1 ns, and times the routed block
 with OpenSTA and the flow's extracted parasitics at each corner with a 5 %
 derate. The kit has no view at 1.71 V or 85 C, so the slow view is
 ss, 100 C, 1.60 V and the fast view ff, -40 C, 1.95 V, both outside the
-specification's range. The block is 67.1 um square with 146 cells apart
-from taps and fill. The worst max-type slack at both corners is the 5 ns
-bound on the reset's spread (4.13 ns slow, 4.63 ns fast), and the worst
-clocked setup path, comp to trim, keeps 7.08 ns at slow. Hold keeps 0.80 ns at slow and 0.10 ns at
+specification's range. The die is fixed at 125 um square, because at 30 %
+utilisation a met4 strap fell on the core's right edge and left metal3
+spacing violations against the pins there. The logic then fills 34 % of the
+core. In a run of flow/run.py the worst max-type slack at both corners is
+the 5 ns bound on the reset's spread (3.66 ns slow, 4.44 ns fast), with no
+violation. Hold keeps 0.75 ns at slow and 0.10 ns at
 fast, which is the margin that the flow repairs to. The GDS gets no DRC or
 LVS of its own, because the flow's LVS fails as installed.
+
+
+10. Loss-of-signal detector
+===========================
+
+ocola_los (cells/ocola_los.spice) is a StrongARM comparator with two
+nfet_01v8_lvt pairs whose drain currents add on the latch nodes. The
+signal pair is coupled to stage 2's outputs (mid2p, mid2n, now ports of the
+chain with labels in its layout) through 100 fF MIM capacitors and biased by
+symmetric PMOS pseudo-resistors on a replica bias. The reference pair sits on
+a symmetric ladder of identical res_high_po units fed by one nbd unit
+(3.75 uA), with taps at 5, 7, 10, 14 and 20 units either side of its
+middle, so successive taps are 3 dB apart within 0.1 dB, and a crossbar sets
+the reference's sign. A six-bit current DAC steers between two resistors
+that bias the coupled inputs, and so sets the zero, and PMOS switches tie the
+coupled inputs to that bias while los_hold_n is low. The cell stays a
+schematic with estimated wires until the macro is assembled
+(signoff/pending).
+
+The logic (rtl/ocola_cal.sv) searches the zero after the trim search, with
+the inputs still tied and the coupled inputs held, one settling cycle and
+three votes a bit, and calibration now ends after 66.78 cycles (top bench,
+tt). In data mode it decides on every cycle, alternates the sign, counts
+hits over windows of 256 decisions, calls the signal present at 8 hits and
+raises the reference by one tap while los is high. The logic bench runs
+3987 checks, and the los_window fault, which decides presence from the count
+before a window's last decision, fails 10 of them.
+
+The los bench (ocola/los.py) runs the whole amplifier at the corner with a
+sequencer of its own in d_cosim (benches/los/ocola_los_probe.sv): a zero
+search on held inputs, three periods of PRBS7 at 16 mVpp with the data rate
+0.25 % above 50 times the clock, then for every tap and sign a
+successive-approximation search of the amplitude of square plateaus that
+alternate with the sign. The thresholds come from the searches' decisions
+against the recorded coupled voltage, and the table of that voltage over
+every phase of the PRBS period comes from the middle periods, leaving out
+3 ns after each clock edge. Every real decision on PRBS7 must agree with the
+thresholds at one common sampling delay, which came out near 0.5 ns after
+the falling clock edge. The real logic then runs in Icarus
+(benches/logic/ocola_los_stats_tb.sv) on a comparator model that draws from
+that table (ocola/losstats.py): level sweeps in 0.1 dB steps held for two
+windows, eight responses each way a code, and 10^6 decisions with a free
+clock and with clocks locked at mid-bit and at the bit boundary. A separate
+AC deck gives the coupling's corner, its attenuation and the cell's load on
+each stage 2 output.
+
+The nominal runs of the los bench (``signoff sim``, schematic of ocola_los
+with the other blocks extracted) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rise error (dB)
+     - Hysteresis (dB)
+     - Response (us)
+     - False edges
+     - Corner (MHz)
+     - Load (fF)
+   * - tt
+     - -1.1
+     - 2.6
+     - 19.96
+     - 0
+     - 0.165
+     - 6.45
+   * - ss_hot
+     - -1.6
+     - 2.9
+     - 18.68
+     - 0
+     - 0.185
+     - 6.47
+   * - ss_cold
+     - -1.0
+     - 2.0
+     - 19.76
+     - 0
+     - 0.104
+     - 6.51
+   * - ff_cold
+     - -0.6
+     - 2.2
+     - 19.96
+     - 0
+     - 0.147
+     - 6.46
+
+Four mismatch samples at tt miss los_threshold. The zero found with the
+coupled inputs held does not hold once they are released: the thresholds
+of the two signs then differ by 2 to 16 mV at the comparator, where the
+nominal run differs by 1.7 mV, and the rise error reaches -3.0, -1.5 and
+-3.9 dB, while the fourth sample's sweep stops with los still low at
+2.0 mVpp at code 0. The rows los_threshold, los_hysteresis and los_corner
+stay pending after this first attempt. The next attempt is to search the
+zero with the coupled inputs released, on the pseudo-resistors' bias, which
+needs the coupling to settle between the search's steps.
+
+The hysteresis lies under the 3 dB of the ladder (2.0 to 2.9 dB at the
+nominal corners), because a free clock walks its phase slowly and the hits
+of a window cluster: a window reaches 8 hits at the best phases, so los
+falls early, and misses at the worst, so it rises late.
+
+The LOS bench took 54 s at tt alone on the machine (30 s for its transistor
+run, 1 s for the AC deck and 16 s for the logic in Icarus). The top bench's
+calibration is 24 cycles longer, and its plan moved by 1 us.

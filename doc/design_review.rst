@@ -282,7 +282,10 @@ and the run that covers it now, with every analog block drawn.
        false los every 1.2 ms with strong data.
      - high
      - Windows of 256 decisions, present at 8 hits or more.
-     - not built yet (signoff/pending, los rows).
+     - logic bench (window rule at 7 and 8 hits, los_window fault), and the
+       los bench's 10^6 decisions with a free clock and clocks locked at
+       mid-bit and at the bit boundary: no edge at any corner (los_false,
+       design notes section 10).
    * - S2
      - A background loop with a clock locked to the data random-walks the
        trim with a three-sigma dead band.
@@ -306,7 +309,11 @@ and the run that covers it now, with every analog block drawn.
        zero by up to 3.6 dB.
      - medium
      - LOS comparator AC-coupled to stage 2 with a corner under 1 MHz.
-     - not built yet (signoff/pending, los_threshold).
+     - los_corner (0.10 to 0.19 MHz at the nominal corners) and
+       los_threshold. The zero no longer follows the trim, but in
+       mismatch samples it moves when the coupled inputs are released
+       after the zero search, so los_threshold stays pending (design notes
+       section 10).
 
 The drawing of the blocks also changed the bias. Its mirrors had run the
 chain's tails 6 to 15 % and its bleeds 13 to 23 % under their design

@@ -305,7 +305,14 @@ def main():
     root = Path.cwd()
 
     time, traces, zero, decisions = probe(root, folder, header, netlist)
-    u = traces[U_NODES[0]] - traces[U_NODES[1]]
+
+    # The zero is applied at the coupled inputs, so the signal is what the
+    # inputs carry beyond their level at the end of the zero search.
+    coupled = traces[U_NODES[0]] - traces[U_NODES[1]]
+    quiet = (time > data_start() - 15e-9) & (time < data_start() - 2e-9)
+    if np.count_nonzero(quiet) < 2:
+        raise LosError("no points between the zero search and the data")
+    u = coupled - np.mean(coupled[quiet])
     pins = traces["v(inp)"] - traces["v(inn)"]
 
     def u_at(decision):
@@ -340,6 +347,7 @@ def main():
     for tap in range(5):
         print(f"threshold_tap{tap}_mv = {0.5 * (threshold_neg[tap] + threshold_pos[tap]) * 1e3:.4g}")
     print(f"zero_code = {zero}")
+    print(f"zero_mv = {np.mean(coupled[quiet]) * 1e3:.4g}")
     print(f"zero_residual_mv = {0.5 * (threshold_neg[0] - threshold_pos[0]) * 1e3:.4g}")
     print(f"zero_step_mv = {zero_step * 1e3:.4g}")
     print(f"zero_span_mv = {zero_span * 1e3:.4g}")

@@ -7,6 +7,8 @@ and its headline figure is the input offset after a start-up calibration. At
 power-up the amplifier isolates its inputs, measures its own offset with a
 StrongARM comparator, trims it with a six-bit current DAC and only then hands
 data to the CDR, so calibration works with data already present on the link.
+A loss-of-signal detector on stage 2 drives the pin los at four threshold
+codes with 3 dB of hysteresis.
 
 ## 1. Block diagram
 
@@ -21,9 +23,10 @@ with the analog top through d_cosim.
   inn o--+--R50    ----------|        |         |        |   |        |   |        |  |   (50 fF each)
                    shorting  +--------+         +--------+   +--------+   +--------+  |
                    to vcm             ^ ocola_dac, 6 bits + half step         ocola_comp
-                                      |                                         |
-  ibias o--> ocola_bias: nb (tails), pb (bleeds), nbd (DAC), vcm                  v comp
-  clk, rst_n o--> ocola_cal --> short, comp_en, trim[5:0], half_step, cal_done, cal_limit
+                                      |           ocola_los on mid2p/mid2n      |
+  ibias o--> ocola_bias: nb (tails), pb (bleeds), nbd (DAC, LOS), vcm   |       v comp
+  clk, rst_n o--> ocola_cal --> short, comp_en, trim[5:0], half_step,   v los_comp
+  los_level[1:0] o-->           cal_done, cal_limit, los, LOS tap, sign and zero
 ```
 
 Each load is an nfet_01v8_lvt whose gate is fed from vdd through a res_high_po
@@ -145,7 +148,8 @@ the curves and the application information.
 ## 3. Pins and operating conditions
 
 The pins, the operating conditions and the power-up sequence are given in
-the datasheet, `doc/datasheet.rst`, sections 2, 3 and 7.
+the datasheet, `doc/datasheet.rst`, sections 2, 3 and 8, and the
+loss-of-signal detector in its section 7.
 
 ## 4. Use
 
