@@ -13,7 +13,7 @@ from ocola import losstats
 from ocola.losstats import LosStatsError
 
 CASES = Path(__file__).parent / "cases" / "los"
-LOG = (CASES / "stats.log").read_text()
+LOG = (CASES / "stats.txt").read_text()
 MODEL = """# hand-written table
 bits 2
 phases 4   # four phases a bit
