@@ -338,85 +338,85 @@ a transient. Stretch rows are printed and gate nothing.
      - at most 0 bits
      - 0 bits
      - 0 bits
-     - top bench, tt, extracted
+     - top bench, tt, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - function
      - whole circuit with its logic, calibrated, then PRBS7 data sampled at the output
      - at most 0 bits
      - 0 bits, worst of 4
      - 0 bits
-     - top bench, tt, extracted
+     - top bench, tt, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - offset
      - input-referred offset after calibration, every mismatch draw
      - at most 1 mV
-     - 0.2596 mV, worst of 32
-     - 0.1279 mV (tt sample 3, worst of 8)
-     - top bench, ss_hot sample 1, extracted
+     - 0.2381 mV, worst of 32
+     - 0.1581 mV (tt sample 3, worst of 8)
+     - top bench, ss_hot sample 1, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - offset_stretch
      - input-referred offset after calibration, every mismatch draw
      - at most 0.5 mV (stretch)
-     - 0.2596 mV, worst of 32
-     - 0.1279 mV (tt sample 3, worst of 8)
-     - top bench, ss_hot sample 1, extracted
+     - 0.2381 mV, worst of 32
+     - 0.1581 mV (tt sample 3, worst of 8)
+     - top bench, ss_hot sample 1, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - offset_pre
      - input-referred offset before trim, printed beside the calibrated offset
      - printed only (stretch)
-     - 2.948 mV, worst of 32
-     - 2.882 mV (tt sample 7, worst of 8)
-     - top bench, ss_cold sample 7, extracted
+     - 2.95 mV, worst of 32
+     - 2.885 mV (tt sample 7, worst of 8)
+     - top bench, ss_cold sample 7, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - cal_cycles
      - 25 MHz clock cycles from reset release to calibration done
      - at most 96 cycles
-     - 42.78 cycles, worst of 4
-     - 42.78 cycles
-     - top bench, tt, extracted
+     - 66.78 cycles, worst of 4
+     - 66.78 cycles
+     - top bench, tt, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - supply
      - supply current in data mode, averaged over a transient window
      - at most 13 mA
-     - 10.53 mA
-     - 10.53 mA
-     - top bench, tt, extracted
+     - 10.6 mA
+     - 10.6 mA
+     - top bench, tt, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - gain
      - differential gain from the input pins, default peaking code
      - at least 30 dB
      - 32.92 dB, worst of 4
      - 34.3 dB
-     - ac bench, ff_cold code=2, extracted
+     - ac bench, ff_cold code=2, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - bandwidth
      - -3 dB bandwidth into 50 fF per side, default peaking code
      - at least 0.8 GHz
-     - 1.108 GHz, worst of 4
-     - 1.638 GHz
-     - ac bench, ss_hot code=2, extracted
+     - 1.098 GHz, worst of 4
+     - 1.619 GHz
+     - ac bench, ss_hot code=2, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - bandwidth_stretch
      - -3 dB bandwidth into 50 fF per side, default peaking code
      - at least 1.1 GHz (stretch)
-     - 1.108 GHz, worst of 4
-     - 1.638 GHz
-     - ac bench, ss_hot code=2, extracted
+     - 1.098 GHz, worst of 4
+     - 1.619 GHz
+     - ac bench, ss_hot code=2, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - peaking
      - gain peaking above the low-frequency gain, every peaking code
      - at most 1.5 dB
-     - 0.938 dB, worst of 16
+     - 0.8984 dB, worst of 16
      - 0 dB (tt code=0, worst of 4)
-     - ac bench, ff_cold code=3, extracted
+     - ac bench, ff_cold code=3, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - stability
      - chain output deviation from its final value later than 2 ns after a small input step, in percent of the step's output, every peaking code
      - at most 5 %
-     - 0.3802 %, worst of 16
-     - 0.2514 % (tt code=0, worst of 4)
-     - stability bench, ss_cold code=0, extracted
+     - 0.3821 %, worst of 16
+     - 0.2532 % (tt code=0, worst of 4)
+     - stability bench, ss_cold code=0, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - eye
      - horizontal eye opening, 20 mVpp PRBS7 source through 50 ohm per side, 80 ps edges
      - at least 0.75 UI
-     - 0.9388 UI, worst of 4
-     - 0.9744 UI
-     - eye bench, ss_hot, extracted
+     - 0.9332 UI, worst of 4
+     - 0.9637 UI
+     - eye bench, ss_hot, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - noise
      - input-referred noise 1 MHz to 1 GHz, source and termination included, .noise with the clock stopped
      - at most 300 uVrms
      - 217.3 uVrms, worst of 4
      - 168.1 uVrms
-     - noise bench, ss_hot, extracted
+     - noise bench, ss_hot, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - comparator_offset
      - StrongARM comparator input offset, sigma over mismatch draws
      - at most 5 mV
@@ -426,8 +426,8 @@ a transient. Stretch rows are printed and gate nothing.
    * - model_bandwidth
      - model -3 dB bandwidth against the transistors at the same corner, default code
      - at most 10 %
-     - 2.504 %, worst of 4
-     - 1.665 %
+     - 2.535 %, worst of 4
+     - 1.621 %
      - model bench, ss_hot, model, fitted to block runs of the extracted blocks
    * - model_yield
      - share of 300 fixed-seed offset draws that the model calibrates to 1.0 mV or less
@@ -438,8 +438,8 @@ a transient. Stretch rows are printed and gate nothing.
    * - model_eye
      - model horizontal eye opening, 20 mVpp PRBS15 source through 50 ohm per side
      - at least 0.75 UI
-     - 0.9841 UI, worst of 4
-     - 0.9904 UI
+     - 0.9839 UI, worst of 4
+     - 0.9902 UI
      - model bench, ss_hot, model, fitted to block runs of the extracted blocks
    * - logic_bench
      - self-checking Icarus bench of the calibration logic around a model of the chain
@@ -462,26 +462,26 @@ a transient. Stretch rows are printed and gate nothing.
    * - flow_setup_slow
      - worst setup slack at the slow corner with a 5% derate
      - at least 0 ns
-     - 4.134 ns
-     - 4.134 ns
+     - 3.663 ns
+     - 3.663 ns
      - flow bench, tt, routed logic on sky130hd
    * - flow_hold_slow
      - worst hold slack at the slow corner with a 5% derate
      - at least 0 ns
-     - 0.7966 ns
-     - 0.7966 ns
+     - 0.7532 ns
+     - 0.7532 ns
      - flow bench, tt, routed logic on sky130hd
    * - flow_setup_fast
      - worst setup slack at the fast corner with a 5% derate
      - at least 0 ns
-     - 4.625 ns
-     - 4.625 ns
+     - 4.438 ns
+     - 4.438 ns
      - flow bench, tt, routed logic on sky130hd
    * - flow_hold_fast
      - worst hold slack at the fast corner with a 5% derate
      - at least 0 ns
-     - 0.1001 ns
-     - 0.1001 ns
+     - 0.0989 ns
+     - 0.0989 ns
      - flow bench, tt, routed logic on sky130hd
    * - los_threshold
      - level at which los rises against its code's value (4.0, 5.6, 8.0 and 11.3 mVpp at the pins), worst code
@@ -498,15 +498,15 @@ a transient. Stretch rows are printed and gate nothing.
    * - los_response
      - time for los to rise after the signal stops and to fall after it starts, at twice the fall level, worst code
      - at most 25 us
-     - open, in signoff/pending
-     - 
-     - los bench, not run
+     - 19.96 us, worst of 4
+     - 19.96 us
+     - los bench, tt, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - los_false
      - edges of los in 10^6 decisions of PRBS7 data at twice the fall level, free clock and clocks locked to the data at several phases
      - at most 0 edges
-     - open, in signoff/pending
-     - 
-     - los bench, not run
+     - 0 edges, worst of 4
+     - 0 edges
+     - los bench, tt, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - function_modes
      - bit errors of 20 mVpp PRBS7 data with both comparators clocking and the trim stepping from 31 to 32 and back during the data
      - at most 0 bits
@@ -534,33 +534,33 @@ a transient. Stretch rows are printed and gate nothing.
    * - eye_trimmed
      - horizontal eye of the calibrated circuit with mismatch, 20 mVpp PRBS7 source through 50 ohm per side
      - at least 0.75 UI
-     - 0.911 UI, worst of 32
-     - 0.9744 UI (tt sample 5, worst of 8)
-     - top bench, ss_hot sample 1, extracted
+     - 0.9235 UI, worst of 32
+     - 0.9551 UI (tt sample 4, worst of 8)
+     - top bench, ss_hot sample 1, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - offset_largest
      - input-referred offset after calibration of the draw with the largest pre-trim offset of 300 screened seeds
      - at most 1 mV
-     - 0.07528 mV, worst of 2
+     - 0.09758 mV, worst of 2
      - not run at tt
-     - largest bench, ff_cold, extracted
+     - largest bench, ss_hot, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - offset_largest_pre
      - input-referred offset before trim of the largest of 300 screened draws, printed beside its calibrated offset
      - printed only (stretch)
-     - 4.622 mV, worst of 2
+     - 4.626 mV, worst of 2
      - not run at tt
-     - largest bench, ss_hot, extracted
+     - largest bench, ss_hot, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - offset_isolation
      - input-referred offset after a calibration with 2.0 Vpp PRBS7 on the source throughout, so the open series switches isolate the chain
      - at most 1 mV
-     - 0.197 mV, worst of 4
+     - 0.1971 mV, worst of 4
      - 0.1723 mV
-     - top bench, ss_hot cal_amp=2.0, extracted
+     - top bench, ss_hot cal_amp=2.0, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - offset_powerup
      - offset after a calibration released 1 ms after power-up, coupling capacitors of 100 nF starting empty
      - at most 1 mV
      - 0.197 mV, worst of 4
      - 0.1723 mV
-     - powerup bench, ss_hot, extracted
+     - powerup bench, ss_hot, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - dac_half_step
      - shift of the DAC output by half_step, in code steps, against the rising code
      - -0.6 to -0.4 codes
@@ -572,24 +572,36 @@ a transient. Stretch rows are printed and gate nothing.
      - at least 30 dB
      - 31.3 dB
      - not run at tt
-     - ac bench, ff_cold code=2 temp=85 vdd=1.71, extracted
+     - ac bench, ff_cold code=2 temp=85 vdd=1.71, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - load_inductance
      - inductance of every inductive load against its expression from the operating point, every peaking code
      - -10 to 10 %
      - -2.138 %, worst of 11
      - -2.138 % (tt code=3, worst of 11)
-     - load bench, tt code=3, extracted
+     - load bench, tt code=3, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - load_q
      - peak Q of every inductive load against its expression from the operating point, every peaking code
      - -10 to 10 %
      - -5.154 %, worst of 11
      - -5.154 % (tt code=2, worst of 11)
-     - load bench, tt code=2, extracted
+     - load bench, tt code=2, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
+   * - los_load
+     - capacitance that ocola_los puts on each stage 2 output, 100 MHz to 1.25 GHz, clock stopped
+     - at most 10 fF
+     - 6.506 fF, worst of 4
+     - 6.453 fF
+     - los bench, ss_cold, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
+   * - los_corner
+     - high-pass corner of the coupling from stage 2 to the LOS comparator's signal pair
+     - at most 1 MHz
+     - open, in signoff/pending
+     - 
+     - los bench, not run
    * - chain_bandwidth
      - -3 dB bandwidth of the drawn chain from the stage 1 gates to the outputs, loaded by the comparator and 50 fF a side, default peaking code, extracted
      - at least 0.8 GHz
-     - 1.21 GHz, worst of 4
-     - 1.834 GHz
+     - 1.198 GHz, worst of 4
+     - 1.811 GHz
      - chain bench, ss_hot code=2, extracted
    * - term_return_loss
      - differential return loss at the pins against 100 ohm, worst from 10 MHz to 1.25 GHz, data mode, stage 1 as the load, extracted
@@ -678,7 +690,7 @@ described in the OCOLA design notes, section 8.
      - 5.10
      - 2.88
      - 0.27
-     - 0.13
+     - 0.16
      - 100.0 (300)
    * - ss_hot
      - 1.53
@@ -686,7 +698,7 @@ described in the OCOLA design notes, section 8.
      - 5.14
      - 2.83
      - 0.27
-     - 0.26
+     - 0.24
      - 100.0 (300)
    * - ss_cold
      - 1.53
@@ -698,14 +710,14 @@ described in the OCOLA design notes, section 8.
      - 100.0 (300)
    * - ff_cold
      - 1.51
-     - 1.55 (8)
+     - 1.56 (8)
      - 5.09
-     - 2.94
+     - 2.95
      - 0.23
-     - 0.10
+     - 0.16
      - 100.0 (300)
 
-The model's figures are from the model bench's runs at each corner (draws.csv and summary.txt). The top bench's figures are the rows offset_pre and offset of the top bench at its mismatch samples (extracted).
+The model's figures are from the model bench's runs at each corner (draws.csv and summary.txt). The top bench's figures are the rows offset_pre and offset of the top bench at its mismatch samples (ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic).
 
 .. end of generated: offset
 
@@ -724,84 +736,84 @@ corner and code below. The model_bandwidth row holds code 2.
      - Error (%)
    * - tt
      - 0
-     - 1.491
-     - 1.466
-     - +1.70
-   * - tt
-     - 1
-     - 1.567
-     - 1.542
-     - +1.66
-   * - tt
-     - 2
-     - 1.664
-     - 1.637
+     - 1.475
+     - 1.450
      - +1.67
    * - tt
+     - 1
+     - 1.550
+     - 1.525
+     - +1.62
+   * - tt
+     - 2
+     - 1.645
+     - 1.619
+     - +1.62
+   * - tt
      - 3
-     - 1.787
-     - 1.758
-     - +1.68
+     - 1.766
+     - 1.737
+     - +1.67
    * - ss_hot
      - 0
-     - 1.076
-     - 1.051
-     - +2.43
-   * - ss_hot
-     - 1
-     - 1.103
-     - 1.076
+     - 1.068
+     - 1.042
      - +2.46
    * - ss_hot
+     - 1
+     - 1.093
+     - 1.067
+     - +2.41
+   * - ss_hot
      - 2
-     - 1.135
-     - 1.107
-     - +2.50
+     - 1.125
+     - 1.097
+     - +2.54
    * - ss_hot
      - 3
-     - 1.173
-     - 1.144
-     - +2.52
+     - 1.162
+     - 1.134
+     - +2.47
    * - ss_cold
      - 0
-     - 1.994
-     - 1.958
-     - +1.87
+     - 1.971
+     - 1.936
+     - +1.81
    * - ss_cold
      - 1
-     - 2.108
-     - 2.069
-     - +1.89
+     - 2.084
+     - 2.046
+     - +1.82
    * - ss_cold
      - 2
-     - 2.239
-     - 2.197
-     - +1.91
+     - 2.213
+     - 2.173
+     - +1.85
    * - ss_cold
      - 3
-     - 2.389
-     - 2.345
-     - +1.88
+     - 2.362
+     - 2.319
+     - +1.89
    * - ff_cold
      - 0
-     - 2.401
-     - 2.378
+     - 2.373
+     - 2.348
+     - +1.07
+   * - ff_cold
+     - 1
+     - 2.543
+     - 2.518
      - +0.99
    * - ff_cold
-     - 1
-     - 2.573
-     - 2.547
-     - +1.02
-   * - ff_cold
      - 2
-     - 2.771
-     - 2.744
-     - +0.97
+     - 2.738
+     - 2.713
+     - +0.95
    * - ff_cold
      - 3
-     - 2.992
-     - 2.970
-     - +0.75
+     - 2.958
+     - 2.936
+     - +0.76
 
 Both bandwidths are taken from the open-circuit source with 50 ohm and 50 fF a side. The transistors' are from the model bench's block run of each corner, on the extracted blocks, and the model's from the model bench's runs at each corner (draws.csv and summary.txt).
 
@@ -817,7 +829,7 @@ The gain of the amplifier at each peaking code is shown below.
 .. figure:: datasheet/gain.png
    :width: 640px
 
-   Differential gain from the pins against frequency at every peaking code, 50 fF a side, ac bench at tt and ss_hot, codes 0 to 3 (extracted).
+   Differential gain from the pins against frequency at every peaking code, 50 fF a side, ac bench at tt and ss_hot, codes 0 to 3 (ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic).
 
 .. end of generated: figure_gain
 
@@ -828,7 +840,7 @@ The eye at the corner with the least bandwidth is shown below.
 .. figure:: datasheet/eye.png
    :width: 640px
 
-   Eye of outp - outn for a 20 mVpp PRBS7 source, folded at 800 ps over the last 254 unit intervals, horizontal opening 0.939 UI, eye bench at ss_hot (extracted).
+   Eye of outp - outn for a 20 mVpp PRBS7 source, folded at 800 ps over the last 254 unit intervals, horizontal opening 0.933 UI, eye bench at ss_hot (ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic).
 
 .. end of generated: figure_eye
 
@@ -840,7 +852,7 @@ the solid curves.
 .. figure:: datasheet/noise.png
    :width: 640px
 
-   Input-referred noise density with the clock stopped, referred to the open-circuit source behind 50 ohm a side (solid, integrated from 1 MHz to 1 GHz in the legend) and to the pins (dashed), an estimate from .noise, noise bench at tt and ss_hot (extracted).
+   Input-referred noise density with the clock stopped, referred to the open-circuit source behind 50 ohm a side (solid, integrated from 1 MHz to 1 GHz in the legend) and to the pins (dashed), an estimate from .noise, noise bench at tt and ss_hot (ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic).
 
 .. end of generated: figure_noise
 
@@ -852,7 +864,7 @@ and for the model's draws.
 .. figure:: datasheet/offset_histogram.png
    :width: 640px
 
-   Magnitude of the input-referred offset before and after trim, pooled over tt, ss_hot, ss_cold and ff_cold. Samples from the rows offset_pre and offset of the top bench at 32 mismatch samples (extracted). Model draws from the model bench's runs at each corner (draws.csv and summary.txt). The half-normal takes the RMS of the four corners' model sigma.
+   Magnitude of the input-referred offset before and after trim, pooled over tt, ss_hot, ss_cold and ff_cold. Samples from the rows offset_pre and offset of the top bench at 32 mismatch samples (ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic). Model draws from the model bench's runs at each corner (draws.csv and summary.txt). The half-normal takes the RMS of the four corners' model sigma.
 
 .. end of generated: figure_offset_histogram
 
@@ -925,7 +937,7 @@ away from the chain while the offset is measured.
 .. figure:: datasheet/trace.png
    :width: 640px
 
-   Calibration with 2.0 Vpp PRBS7 data present at the source. The panels show the trim code, the comparator's decision comp with short and cal_done above it, and the differential output, from 100 ns before the release of rst_n at 540 ns, top bench at tt with cal_amp = 2.0, the run of the row offset_isolation (extracted).
+   Calibration with 2.0 Vpp PRBS7 data present at the source. The panels show the trim code, the comparator's decision comp with short and cal_done above it, and the differential output, from 100 ns before the release of rst_n at 540 ns, top bench at tt with cal_amp = 2.0, the run of the row offset_isolation (ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic).
 
 .. end of generated: figure_trace
 
@@ -977,6 +989,149 @@ the pins.
 The levels measured at every corner are listed below.
 
 .. generated: los_levels, by python3 -m ocola.datasheet from the sign-off run, do not edit
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Table rise (mVpp)
+     - Rise (mVpp)
+     - Fall (mVpp)
+     - Hysteresis (dB)
+     - los rises after (us)
+     - los falls after (us)
+   * - tt
+     - 0
+     - 4.0
+     - 3.52
+     - 5.04
+     - 3.10
+     - 20.0
+     - 11.0
+   * - tt
+     - 1
+     - 5.6
+     - 5.23
+     - 7.05
+     - 2.60
+     - 18.7
+     - 9.8
+   * - tt
+     - 2
+     - 8.0
+     - 7.21
+     - 10.19
+     - 3.00
+     - 18.1
+     - 10.8
+   * - tt
+     - 3
+     - 11.3
+     - 10.07
+     - 14.39
+     - 3.10
+     - 18.1
+     - 9.4
+   * - ss_hot
+     - 0
+     - 4.0
+     - 3.33
+     - 4.81
+     - 3.20
+     - 18.0
+     - 10.5
+   * - ss_hot
+     - 1
+     - 5.6
+     - 4.88
+     - 6.81
+     - 2.90
+     - 18.7
+     - 9.8
+   * - ss_hot
+     - 2
+     - 8.0
+     - 6.89
+     - 9.62
+     - 2.90
+     - 18.1
+     - 10.2
+   * - ss_hot
+     - 3
+     - 11.3
+     - 9.62
+     - 13.90
+     - 3.20
+     - 18.1
+     - 9.4
+   * - ss_cold
+     - 0
+     - 4.0
+     - 3.73
+     - 4.70
+     - 2.00
+     - 19.8
+     - 10.5
+   * - ss_cold
+     - 1
+     - 5.6
+     - 4.99
+     - 7.05
+     - 3.00
+     - 18.7
+     - 9.8
+   * - ss_cold
+     - 2
+     - 8.0
+     - 7.21
+     - 9.84
+     - 2.70
+     - 18.1
+     - 10.2
+   * - ss_cold
+     - 3
+     - 11.3
+     - 10.07
+     - 14.06
+     - 2.90
+     - 18.1
+     - 9.4
+   * - ff_cold
+     - 0
+     - 4.0
+     - 3.91
+     - 5.15
+     - 2.40
+     - 20.0
+     - 11.0
+   * - ff_cold
+     - 1
+     - 5.6
+     - 5.35
+     - 7.47
+     - 2.90
+     - 18.7
+     - 9.8
+   * - ff_cold
+     - 2
+     - 8.0
+     - 8.00
+     - 10.31
+     - 2.20
+     - 18.1
+     - 10.8
+   * - ff_cold
+     - 3
+     - 11.3
+     - 10.55
+     - 14.90
+     - 3.00
+     - 18.1
+     - 9.4
+
+The levels and responses come from the real logic in Icarus on the comparator model of the los bench at every corner, nominal devices (ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic). Amplitudes are differential peak to peak at the pins, and the responses are the worst of eight events each way at twice the fall level.
+
 .. end of generated: los_levels
 
 The thresholds are measured on the transistors at each corner, on square
@@ -987,11 +1142,23 @@ on a comparator model drawn from them. The share of hits against
 amplitude is shown below.
 
 .. generated: figure_los_share, by python3 -m ocola.datasheet from the sign-off run, do not edit
+
+.. figure:: datasheet/los_share.png
+   :width: 640px
+
+   Share of hits against the PRBS7 amplitude at the pins for each reference tap, the sign alternating and the clock free against the data, from the thresholds and waveform of the los bench at every corner (ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic). The dotted line is 8 hits in 256.
+
 .. end of generated: figure_los_share
 
 The transfer from amplitude to los at tt is shown below for every code.
 
 .. generated: figure_los_transfer, by python3 -m ocola.datasheet from the sign-off run, do not edit
+
+.. figure:: datasheet/los_transfer.png
+   :width: 640px
+
+   los against the amplitude at the pins for every code, rising amplitude solid and falling dashed, from the real logic on the comparator model of the los bench at tt (ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic).
+
 .. end of generated: figure_los_transfer
 
 With strong data a window holds about 45 % hits with a clock free against
@@ -1056,85 +1223,85 @@ because the shunts carry no DC current.
    * - tt
      - 0
      - 34.30
-     - 1.466
+     - 1.451
      - 0.00
    * - tt
      - 1
      - 34.30
-     - 1.543
+     - 1.526
      - 0.00
    * - tt
      - 2
      - 34.30
-     - 1.638
+     - 1.619
      - 0.00
    * - tt
      - 3
      - 34.30
-     - 1.759
+     - 1.738
      - 0.00
    * - ss_hot
      - 0
      - 34.35
-     - 1.051
+     - 1.043
      - 0.00
    * - ss_hot
      - 1
      - 34.35
-     - 1.077
+     - 1.068
      - 0.00
    * - ss_hot
      - 2
      - 34.35
-     - 1.108
+     - 1.098
      - 0.00
    * - ss_hot
      - 3
      - 34.35
-     - 1.145
+     - 1.135
      - 0.00
    * - ss_cold
      - 0
      - 35.11
-     - 1.959
+     - 1.938
      - 0.00
    * - ss_cold
      - 1
      - 35.11
-     - 2.071
+     - 2.048
      - 0.00
    * - ss_cold
      - 2
      - 35.11
-     - 2.199
-     - 0.09
+     - 2.175
+     - 0.07
    * - ss_cold
      - 3
      - 35.11
-     - 2.346
-     - 0.30
+     - 2.321
+     - 0.28
    * - ff_cold
      - 0
      - 32.92
-     - 2.378
+     - 2.349
      - 0.00
    * - ff_cold
      - 1
      - 32.92
-     - 2.549
-     - 0.12
+     - 2.518
+     - 0.11
    * - ff_cold
      - 2
      - 32.92
-     - 2.747
-     - 0.43
+     - 2.714
+     - 0.40
    * - ff_cold
      - 3
      - 32.92
-     - 2.971
-     - 0.94
+     - 2.937
+     - 0.90
 
-The figures are measured from the raw files of the ac bench at every corner and code (extracted), with 50 fF a side. The bandwidth is referred to the open-circuit source behind 50 ohm a side and normalised to its own value at 1 MHz, as the eye and noise rows are.
+The figures are measured from the raw files of the ac bench at every corner and code (ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic), with 50 fF a side. The bandwidth is referred to the open-circuit source behind 50 ohm a side and normalised to its own value at 1 MHz, as the eye and noise rows are.
 
 .. end of generated: codes
 
@@ -1220,11 +1387,11 @@ levels of the eye bench are given below.
      - Average of (outp + outn) / 2 (V)
    * - tt
      - 1.554
-     - 0.905
+     - 0.906
      - 1.518
-     - 0.899
+     - 0.900
      - 1.225
-     - 1.229
+     - 1.230
      - 1.209
      - 1.187
    * - ss_hot
@@ -1232,29 +1399,29 @@ levels of the eye bench are given below.
      - 0.833
      - 1.327
      - 0.828
-     - 1.024
+     - 1.023
      - 1.101
      - 1.078
      - 1.045
    * - ss_cold
      - 1.654
-     - 0.757
+     - 0.758
      - 1.641
-     - 0.751
+     - 0.752
      - 1.743
      - 1.206
-     - 1.196
+     - 1.197
      - 1.169
    * - ff_cold
      - 1.649
      - 0.991
      - 1.618
-     - 0.986
+     - 0.987
      - 1.221
      - 1.320
      - 1.302
-     - 1.294
+     - 1.293
 
-The levels are the 2nd and 98th percentiles in time over the last 254 unit intervals of the eye bench at tt, ss_hot, ss_cold and ff_cold (extracted). Over these corners the high levels of outp and outn lie 0.28 to 0.48 V above the average common mode, and their low levels 0.21 to 0.42 V below it.
+The levels are the 2nd and 98th percentiles in time over the last 254 unit intervals of the eye bench at tt, ss_hot, ss_cold and ff_cold (ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic). Over these corners the high levels of outp and outn lie 0.28 to 0.48 V above the average common mode, and their low levels 0.21 to 0.42 V below it.
 
 .. end of generated: cdr

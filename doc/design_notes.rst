@@ -1180,5 +1180,11 @@ of a window cluster: a window reaches 8 hits at the best phases, so los
 falls early, and misses at the worst, so it rises late.
 
 The LOS bench took 54 s at tt alone on the machine (30 s for its transistor
-run, 1 s for the AC deck and 16 s for the logic in Icarus). The top bench's
-calibration is 24 cycles longer, and its plan moved by 1 us.
+run, 1 s for the AC deck and 16 s for the logic in Icarus). In the CI run of
+commit 7970cbb, with every bench sharing the 8 cores, its 8 runs took 593 s
+of wall time and the longest 85 s (section 7), so the budget of 60
+CPU-seconds a run holds alone and not under that load. The whole CI run
+took 71.7 CPU-minutes. The top bench's calibration is 24 cycles longer, and
+its plan moved by 1 us. ocola_los's load on stage 2 took the bandwidth at
+ss_hot from 1.108 to 1.098 GHz (0.9 %, within the 3 % budget), so the
+stretch bandwidth row, which gates nothing, is now missed.
