@@ -315,7 +315,8 @@ each corner, and the comparator 30. The five analog blocks are drawn, so
 every transistor run simulates their extracted netlists with capacitance
 only, each group of parallel transistors merged into one device of the same
 count and mismatch, and the wires between the blocks are estimates. The last column names
-the netlist of each run. Offset and noise are referred to the input, differential. Noise is referred to the
+the netlist of each run. Offset and noise are referred to the input, differential. Each offset is
+measured at the corner of its calibration. Noise is referred to the
 open-circuit source behind 50 ohm on each side, with the source and the
 termination included. It is an estimate from .noise with the clock stopped,
 because ngspice has no periodic noise analysis and its devices are silent in
@@ -986,6 +987,11 @@ the pins.
      - 11.3
      - 16.0
 
+In mismatch samples at tt the comparator's zero moves once its coupled inputs
+are released, so the level at which los rises falls up to 3.9 dB below the
+table, and in one sample los stays low. The rows los_threshold,
+los_hysteresis and los_corner are therefore unmet.
+
 The levels measured at every corner are listed below.
 
 .. generated: los_levels, by python3 -m ocola.datasheet from the sign-off run, do not edit
@@ -1188,7 +1194,10 @@ charged. A calibration in that time trims the wrong offset, so rst_n must
 stay low for at least 1 ms after vdd and ibias are valid. The powerup bench
 starts with empty 100 nF capacitors and releases rst_n after 1 ms, and its
 offset is held by the row offset_powerup in section 4.1. A new calibration
-is started by taking rst_n low and releasing it.
+is started by taking rst_n low and releasing it. The trim is held after
+calibration while the DAC's step changes with temperature, so the offset rows
+of section 4.1 hold at the temperature and supply of the calibration. A large
+change of temperature calls for a new calibration.
 
 rst_n is asynchronous and may be released at any phase of clk. Its release
 reaches every register of the logic within 5 ns in the routed block, and the

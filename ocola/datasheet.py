@@ -52,17 +52,29 @@ def corner_of(where):
 
 
 def pending_keys(path=ROOT / "signoff/pending"):
+    """Reason of every pending key."""
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
-    keys = []
+    keys = {}
     for line in path.read_text().split("\n"):
         if line.strip() and not line.startswith("#"):
-            keys.append(line.split()[0])
+            key, _, reason = line.strip().partition(" ")
+            keys[key] = reason.strip()
     return keys
 
 
 def is_pending(keys, config, row):
-    return any(fnmatch.fnmatchcase(f"{config}:spec:{row}", key) for key in keys if ":" in key)
+    return pending_reason(keys, config, row) is not None
+
+
+def pending_reason(keys, config, row):
+    """Head of the pending reason of a row (before its first colon, without the attempt count),
+    or None for a row that is not pending."""
+    for key in keys:
+        if ":" in key and fnmatch.fnmatchcase(f"{config}:spec:{row}", key):
+            head = keys[key].split(":")[0]
+            return re.sub(r",? *attempt \d of \d$", "", head).strip()
+    return None
 
 
 class Run:
@@ -331,10 +343,11 @@ def electrical(run, pending):
             unit = row.get("unit", "")
             found = values.get(row["name"])
             if not found:
-                if not is_pending(pending, config, row["name"]):
+                reason = pending_reason(pending, config, row["name"])
+                if reason is None:
                     raise DatasheetError(f"row {row['name']} of {config} has no value and is not in signoff/pending")
                 lines.append([row["name"], row.get("about", ""), results.limit_text(row),
-                              "open, in signoff/pending", "", f"{bench} bench, not run"])
+                              "open, in signoff/pending", "", f"{bench} bench, {reason or 'no figure'}"])
                 continue
             where, value, label = results.worst(row, found)
             count = f", worst of {len(found)}" if len(found) > 1 else ""

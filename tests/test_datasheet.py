@@ -173,8 +173,21 @@ def test_a_row_without_values_fails_unless_pending():
     rows = [{"name": "model_yield", "figure": "model.cal_yield_pct", "min": 100, "unit": "%"}]
     run = fake_run({}, rows)
     with pytest.raises(DatasheetError, match="model_yield of ocola has no value"):
-        datasheet.electrical(run, ["ocola:spec:gain"])
-    assert "open, in signoff/pending" in "\n".join(datasheet.electrical(run, ["ocola:spec:model_yield"]))
+        datasheet.electrical(run, {"ocola:spec:gain": "unmet: low"})
+    text = "\n".join(datasheet.electrical(run, {"ocola:spec:model_yield": "unmet at ss_hot, attempt 2 of 3: draw 7"}))
+    assert "open, in signoff/pending" in text
+    assert "model bench, unmet at ss_hot" in text
+    assert "attempt" not in text and "draw 7" not in text
+
+
+def test_pending_reasons_are_read_by_key(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# open items\n\nocola:spec:eye    not built yet: the bench comes later\nlayout_x   not drawn\n")
+    keys = datasheet.pending_keys(path)
+    assert keys == {"ocola:spec:eye": "not built yet: the bench comes later", "layout_x": "not drawn"}
+    assert datasheet.pending_reason(keys, "ocola", "eye") == "not built yet"
+    assert datasheet.pending_reason(keys, "ocola", "gain") is None
+    assert datasheet.pending_reason(keys, "layout", "x") is None
 
 
 CHAIN = {"name": "ocola_chain", "layout": "build/layout/ocola_chain.gds"}
