@@ -20,8 +20,13 @@ OCOLA whole-circuit testbench
 .param t_prbs     = {127*800p}
 .param prbs_delay = {cal_amp > 0 ? t_data - t_prbs*(floor((t_data - t_rst)/t_prbs) + 1) : t_data}
 
+* Alignment of the clock against the data, in unit intervals. The clock is
+* locked to the data at 50 bits a cycle, so each shift puts other bits of
+* the PRBS7 under the comparator's votes.
+.param cal_shift = 0
+
 * 25 MHz clock, stopped before the logic leaves reset
-vclk   clk   0 pulse(0 {vdd} {t_clk_on} 100p 100p {t_clk/2-100p} {t_clk})
+vclk   clk   0 pulse(0 {vdd} {t_clk_on + cal_shift*800p} 100p 100p {t_clk/2-100p} {t_clk})
 vrst   rst_n 0 pwl(0 0 {t_rst} 0 {t_rst+100p} {vdd})
 
 * LOS threshold code 0

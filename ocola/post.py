@@ -200,7 +200,114 @@ def powerup(folder):
     show("offset_signed_mv", offset * 1e3)
 
 
-BENCHES = {"ac": ac, "stability": stability, "eye": eye, "noise": noise, "top": top, "powerup": powerup}
+ISOLATION_TRACES = ["v(outp)", "v(outn)", "v(clk)", "v(comp)", "v(dataw)",
+                    *(f"v(d{bit})" for bit in range(5, -1, -1))]
+
+
+def votes_of(time, traces):
+    """The comparator's votes, one a clock cycle, in order.
+
+    Each vote has the trim code and the data window at the falling edge,
+    where the comparator samples, the differential output there, and the
+    decision read 1 ns before the next rising edge. A decision that is not
+    near a rail is refused, so a metastable vote never counts either way.
+    """
+    clock = np.real(traces["v(clk)"])
+    vdd = float(np.max(clock))
+    if vdd <= 0:
+        raise measure.MeasureError("the clock never rises above 0 V")
+    high = vdd / 2
+    output = differential(traces, "v(outp)", "v(outn)")
+    comp = np.real(traces["v(comp)"])
+    window = np.real(traces["v(dataw)"])
+
+    edges, direction = measure.crossings(time, clock, high)
+    rising = edges[direction > 0]
+    votes = []
+    for fall in edges[direction < 0]:
+        later = rising[rising > fall]
+        if len(later) == 0:
+            break
+        decided = later[0] - 1e-9
+        level = np.interp(decided, time, comp)
+        if vdd / 4 < level < 3 * vdd / 4:
+            raise measure.MeasureError(f"comp is {level:.3f} V at {decided:.4g} s, neither high nor low")
+        flag = np.interp(fall, time, window)
+        if 0.1 < flag < 0.9:
+            raise measure.MeasureError(f"the data window is {flag:.3f} at the sampling edge at {fall:.4g} s")
+        bits = [np.interp(fall, time, np.real(traces[f"v(d{bit})"])) for bit in range(6)]
+        votes.append({"code": int(measure.trim_code(bits, high)), "data": bool(flag > 0.5),
+                      "high": bool(level > high), "output": float(np.interp(fall, time, output))})
+    return votes
+
+
+def isolation_figures(votes):
+    """Votes with data that differ from the quiet vote at the same code.
+
+    The votes must form two runs of different codes, each quiet first and
+    then with data, and the quiet votes must bracket the null. Returns the
+    figures by name.
+    """
+    # runs of one code
+    runs = []
+    for vote in votes:
+        if runs and runs[-1][0]["code"] == vote["code"]:
+            runs[-1].append(vote)
+        else:
+            runs.append([vote])
+    if len(runs) != 2:
+        codes = ", ".join(str(run[0]["code"]) for run in runs) or "none"
+        raise measure.MeasureError(f"the trim holds {len(runs)} codes in turn ({codes}), not two")
+
+    figures = {}
+    spread = 0.0
+    quiet_decisions = []
+    for name, run in zip(("first", "second"), runs):
+        code = run[0]["code"]
+        quiet = [vote for vote in run if not vote["data"]]
+        data = [vote for vote in run if vote["data"]]
+        if run[:len(quiet)] != quiet:
+            raise measure.MeasureError(f"code {code} has quiet votes after its data votes")
+
+        # The first vote after a code change and the first vote with data
+        # still settle, so neither counts.
+        quiet, data = quiet[1:], data[1:]
+        if len(quiet) < 2 or len(data) < 2:
+            raise measure.MeasureError(f"code {code} has {len(quiet)} quiet and {len(data)} data votes after settling")
+
+        decisions = {vote["high"] for vote in quiet}
+        if len(decisions) != 1:
+            pattern = "".join(str(int(vote["high"])) for vote in quiet)
+            raise measure.MeasureError(f"the quiet votes at code {code} disagree ({pattern})")
+        decision = decisions.pop()
+        quiet_decisions.append(decision)
+
+        level = float(np.mean([vote["output"] for vote in quiet]))
+        wrong = sum(vote["high"] != decision for vote in data)
+        spread = max(spread, max(abs(vote["output"] - level) for vote in data))
+        figures[name] = {"code": code, "wrong": wrong, "votes": len(data), "quiet_mv": level * 1e3}
+
+    if quiet_decisions[0] == quiet_decisions[1]:
+        codes = " and ".join(str(figures[name]["code"]) for name in ("first", "second"))
+        raise measure.MeasureError(f"the quiet votes at codes {codes} are all {int(quiet_decisions[0])}, "
+                                   "so the codes do not bracket the null")
+
+    # figures by the lower and the higher code
+    low, high = sorted(figures.values(), key=lambda run: run["code"])
+    return {"wrong_votes": low["wrong"] + high["wrong"], "wrong_votes_low": low["wrong"],
+            "wrong_votes_high": high["wrong"], "votes": low["votes"] + high["votes"],
+            "spread_mv": spread * 1e3, "trim_low": low["code"], "trim_high": high["code"],
+            "quiet_low_mv": low["quiet_mv"], "quiet_high_mv": high["quiet_mv"]}
+
+
+def isolation(folder):
+    time, traces = raw.read(folder / "isolation.raw", ISOLATION_TRACES)
+    for name, value in isolation_figures(votes_of(time, traces)).items():
+        show(name, value)
+
+
+BENCHES = {"ac": ac, "stability": stability, "eye": eye, "noise": noise, "top": top, "powerup": powerup,
+           "isolation": isolation}
 
 
 def main():

@@ -1,14 +1,16 @@
 # ============================================================================
-# test_post.py   Timing plans and ramp offsets of the post scripts
+# test_post.py   Timing plans, ramp offsets and isolation votes
 # ============================================================================
 
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ocola import measure
-from ocola.post import offset_from_ramps, plan
+from ocola import measure, raw
+from ocola.post import isolation, isolation_figures, offset_from_ramps, plan
 
 CASES = Path(__file__).parent / "cases"
 
@@ -46,3 +48,64 @@ def test_ramp_that_never_crosses():
     time = np.linspace(0, 600e-9, 601)
     with pytest.raises(measure.MeasureError, match="never crosses"):
         offset_from_ramps(time, np.ones_like(time), np.zeros_like(time), [(0, 300e-9)])
+
+
+# ----------------------------------------------------------------------------
+# Isolation votes
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def isolation_raw(tmp_path_factory):
+    """Raw file of the synthetic votes, written by ngspice for this run."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH, so the isolation tests can't run")
+    folder = tmp_path_factory.mktemp("isolation")
+    shutil.copy(CASES / "isolation.sp", folder)
+    done = subprocess.run(["ngspice", "-b", "isolation.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder
+
+
+def printed(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+
+
+def run_of(code, quiet, data):
+    """Votes at one code, settling votes first, 1 for a high decision."""
+    return ([{"code": code, "data": False, "high": bool(high), "output": 0.0} for high in quiet]
+            + [{"code": code, "data": True, "high": bool(high), "output": 0.0} for high in data])
+
+
+def test_isolation_two_wrong_votes_at_high_code(isolation_raw, capsys):
+    isolation(isolation_raw)
+    figures = printed(capsys.readouterr().out)
+    assert figures["wrong_votes"] == 2
+    assert figures["wrong_votes_low"] == 0
+    assert figures["wrong_votes_high"] == 2
+    assert figures["votes"] == 10
+    assert figures["spread_mv"] == pytest.approx(65, abs=0.1)
+    assert (figures["trim_low"], figures["trim_high"]) == (30, 35)
+
+
+def test_isolation_equal_quiet_decisions():
+    votes = run_of(30, [1, 1, 1, 1], [1, 1, 0, 1]) + run_of(35, [1, 1, 1, 1], [1, 1, 1, 1])
+    with pytest.raises(measure.MeasureError, match="do not bracket the null"):
+        isolation_figures(votes)
+
+
+def test_isolation_quiet_votes_disagree():
+    votes = run_of(30, [0, 0, 1, 0], [0, 0, 0]) + run_of(35, [1, 1, 1, 1], [1, 1, 1])
+    with pytest.raises(measure.MeasureError, match="quiet votes at code 30 disagree"):
+        isolation_figures(votes)
+
+
+def test_isolation_missing_raw(tmp_path):
+    with pytest.raises(raw.RawError, match="no such raw file"):
+        isolation(tmp_path)
+
+
+def test_isolation_truncated_raw(isolation_raw, tmp_path):
+    data = (isolation_raw / "isolation.raw").read_bytes()
+    (tmp_path / "isolation.raw").write_bytes(data[: len(data) // 2])
+    with pytest.raises(raw.RawError, match="unreadable"):
+        isolation(tmp_path)
