@@ -10,7 +10,7 @@ OCOLA whole-circuit testbench
 .include prbs7.inc
 
 * Data on the source during calibration, open-circuit peak to peak. The
-* mismatch samples calibrate quiet, and a nominal run at 2.0 Vpp shows the
+* mismatch samples calibrate quiet, and nominal runs at 2.0 Vpp show the
 * isolation of the series switches.
 .param cal_amp = 0
 

@@ -30,7 +30,7 @@ xbufp   close  open  vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.
 * ----------------------------------------------------------------------------
 * 28 fingers of 11 um, 17.6 ohm at ss_cold and 25.6 ohm at ss_hot at the
 * operating point. Each side has a p-well of its own in a deep n-well, held
-* at vcm, so the switches see no body effect.
+* at vcm in data mode, so the switches see no body effect.
 xserp   inp  gatep gp  wellp sky130_fd_pr__nfet_01v8_lvt w=308 l=0.15 nf=28 ad=50.82 as=54.01 pd=317.24 ps=339.82
 xsern   inn  gaten gn  welln sky130_fd_pr__nfet_01v8_lvt w=308 l=0.15 nf=28 ad=50.82 as=54.01 pd=317.24 ps=339.82
 
@@ -43,21 +43,33 @@ xrgn    open   gaten vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrwp    vcm    wellp vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrwn    vcm    welln vss sky130_fd_pr__res_high_po w=0.35 l=10
 
-* The clamps hold each p-well on vcm during calibration, when a floating well
-* would carry data from the pins past the open switch.
-xwcp    wellp  close vcm wellp sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9
-xwcn    welln  close vcm welln sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9
+* ----------------------------------------------------------------------------
+* Calibration clamps and cross capacitors
+* ----------------------------------------------------------------------------
+* While short is high, data on the pins reaches gp through the open switch's
+* gate, its p-well and its wiring. The clamps hold gate and well on vss, in
+* the substrate outside the deep n-well, where the full supply drives them.
+* The well on vcm with an lvt clamp still moved 170 mVpp with 2.0 Vpp at the
+* source. Each cross capacitor carries the opposite pin's data onto the same
+* gate as the wiring, so the two cancel. Its 3.5 um plates and their wiring
+* give 26.3 fF against the 26.6 fF of metal across the switch (extracted).
+xgcp    gatep  close vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9
+xgcn    gaten  close vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9
+xwcp    wellp  close vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=12.9 as=16.2 pd=81.9 ps=102.5
+xwcn    welln  close vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=12.9 as=16.2 pd=81.9 ps=102.5
+xcxp    inn    gp    sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcxn    inp    gn    sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * ----------------------------------------------------------------------------
 * Shorting switches
 * ----------------------------------------------------------------------------
-* The nfets share the p-wells of the series switches. They are wide because
-* data from the pins reaches gp during calibration, through the open switch's
-* wiring (26 fF) and through the well. The pfet hardly conducts with its
-* channel near 1 V.
-xshpn   gp   close vcm wellp sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=9.9 as=12.8 pd=61.98 ps=82.56
+* The nfets sit in p-wells of their own tied to vcm, because the series
+* switches' wells go to vss during calibration, where the body effect turned
+* the shorting nfets off at ss_cold. The pfet hardly conducts with its channel
+* near 1 V.
+xshpn   gp   close vcm vcm   sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=9.9 as=12.8 pd=61.98 ps=82.56
 xshpp   gp   open  vcm vdd   sky130_fd_pr__pfet_01v8     w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
-xshnn   gn   close vcm welln sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=9.9 as=12.8 pd=61.98 ps=82.56
+xshnn   gn   close vcm vcm   sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=9.9 as=12.8 pd=61.98 ps=82.56
 xshnp   gn   open  vcm vdd   sky130_fd_pr__pfet_01v8     w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
 
 .ends ocola_term

@@ -22,8 +22,11 @@ At power-up the amplifier opens its series input switches, ties the first
 stage's gates to vcm and measures its own offset with a StrongARM comparator
 at the chain's output. A successive-approximation search trims the offset
 with a six-bit current DAC at the first stage's output, and only then are
-the inputs reconnected and cal_done asserted. Because the series switches
-isolate the chain, calibration works with data already present on the link.
+the inputs reconnected and cal_done asserted. While the offset is measured,
+the open switches' gates and wells are clamped to vss and two cross
+capacitors cancel the data that the switches' wiring carries to the first
+stage's gates, so calibration works with up to 2.0 Vpp of data already
+present on the link.
 
 The block diagram is shown below.
 
@@ -930,8 +933,11 @@ clk must run for los to follow the signal. clk may stop while rst_n is
 low.
 
 The calibration of the top bench at tt with 2.0 Vpp PRBS7 data on the
-source throughout is shown below. The open series switches keep the data
-away from the chain while the offset is measured.
+source throughout is shown below. With that data present, no comparator
+vote differs from the quiet vote while the trim is held two and three steps
+either side of the null (row isolation_votes), and calibrations with the
+clock moved by 9 and 19 bits against the data meet the offset limit at every
+corner (row offset_isolation_aligned).
 
 .. generated: figure_trace, by python3 -m ocola.datasheet from the sign-off run, do not edit
 

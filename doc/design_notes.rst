@@ -406,12 +406,12 @@ return loss at 1.25 GHz at tt. Each gate is now fed through 10 kohm, so that
 above about 30 MHz it follows its channel (16.9 dB on the schematic). With
 one shared p-well on vcm the extracted cell gave 15.35 dB at ss_cold,
 because the switches' junctions loaded the pins through the well. Each side
-now has a p-well of its own fed from vcm through 10 kohm, and a 40 um clamp
-on close holds it at vcm during calibration. The drawing first put 59 fF of
-metal across the open switch, which carried data to gp during calibration.
-Metal1 on the lower half of the gp columns and the upper half of the inp
-columns cut it to 26 fF, and the shorting nfets were widened from 20 to
-60 um. Magic's full rules want 0.35 um of bare resistor body, which the
+now has a p-well of its own fed from vcm through 10 kohm, which a clamp on
+close pulls to vss during calibration (section 2.43). The drawing first put
+59 fF of metal across the open switch, which carried data to gp during
+calibration. Metal1 on the lower half of the gp columns and the upper half
+of the inp columns cut it to 26 fF, and the shorting nfets were widened from
+20 to 60 um. Magic's full rules want 0.35 um of bare resistor body, which the
 termination legs reach at l = 0.51 um, so each side is 50.8 ohm at tt.
 
 2.29 Bandwidth referred to the pins
@@ -710,6 +710,69 @@ search. The mismatch samples then showed the next fault, still open: the
 zero found while the inputs are held moves by 2 to 8 mV once they are
 released (section 10).
 
+2.43 Data through the open switches during calibration
+-------------------------------------------------------
+
+With 2.0 Vpp PRBS7 on the source during calibration, data still reached the
+stage 1 gates through the open series switches. Each switch's gate, fed
+through 10 kohm, followed the pins at data rates, the 40 um lvt clamp held
+its p-well on vcm only loosely (170 mVpp), and the drawn metal put 26 fF
+between inp and gp. gp - gn carried about 90 mVpp of spikes at the data
+edges, and the output at the comparator's sampling instants moved by -86 to
++68 mV from its quiet level at tt and by up to 177 mV at ss_cold, where a
+trim step is about 18.6 mV at the output. The votes then followed the bits
+under them. The row offset_isolation calibrated one alignment of the data
+against the clock, at which the majority held. With the clock moved by 9
+and 19 bits, the top bench at tt ended at trims 40 and 48, 2.93 and
+5.68 mV, against trim 32 and 0.17 mV with the source quiet, and the
+isolation bench counted 13 of 48 votes wrong at tt and 6 at ss_hot.
+
+The changes below were compared on a deck that holds the logic's outputs in
+the search state at trim 36 with 2.0 Vpp on the source, as the isolation
+bench does, with every block extracted. The spread is the output at the
+comparator's sampling instants against its quiet level at tt, and the
+return loss is that of the term bench at ff_cold, whose limit is 15 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Spread at tt (mV)
+     - Return loss at ff_cold (dB)
+   * - none
+     - -86 to +68
+     - 17.43
+   * - gate and well held through 1 ohm, as a probe of the paths
+     - -12 to +12
+     - not run
+   * - gate clamp 40 um, lvt well clamp 120 um on vcm, 26 fF cross capacitors
+     - -17 to +9
+     - 15.63
+   * - gate clamp 20 um, 200 um switch from gp to gn
+     - -10 to +10
+     - 15.80
+   * - gate clamp 40 um and well clamp 80 um on vss, cross capacitors, drawn
+     - -4.0 to +3.5, but -17 to +137 at ss_cold
+     - 15.81
+   * - the same with the shorting nfets in wells of their own on vcm, drawn
+     - -2.5 to +2.3, and within -2.9 to +4.4 at the other corners
+     - 16.08
+
+The last row is the termination now. Each switch's gate (40 um) and p-well
+(80 um) are clamped to vss by nfets in the substrate outside the deep
+n-well, driven by close, where the full supply drives them. A MIM capacitor
+of 3.5 by 3.5 um from inn to gp, and one from inp to gn, carries the opposite
+pin's data onto the gate as the drawn metal carries its own (26.6 fF of
+metal against the capacitor and 1.8 fF of its wiring, extracted). With the
+switches' wells on vss the shorting nfets, which shared them, lost their
+gate drive to the body effect at ss_cold, so they now sit in p-wells of
+their own tied to vcm, parted from the switches' by an n-well strip. The
+top bench then ended every calibration with 2.0 Vpp on the source at trim
+31 or 32 and at most 0.21 mV, at every corner and at the alignments 0, 9
+and 19 bits. In data mode the return loss fell from 17.43 to 16.08 dB at
+ff_cold and the bandwidth from the source from 1.098 to 1.090 GHz at
+ss_hot, and gain, peaking, eye and noise moved by at most 0.2 %.
+
 3. Budgets not yet met
 ======================
 
@@ -792,10 +855,12 @@ and the matching drawn.
      - Size (um)
      - Matching
    * - ocola_term
-     - 60.7 x 43.6
+     - 77.4 x 43.6
      - termination legs side by side between dummy legs, the switches of
-       the two sides mirrored about the centre line, each side's switches in
-       a p-well of its own over one deep n-well
+       the two sides mirrored about the centre line, each series switch and
+       each pair of shorting nfets in a p-well of its own over one deep
+       n-well, the calibration clamps in the substrate outside it, and the
+       two cross capacitors mirrored
    * - ocola_chain
      - 158.9 x 81.5
      - pairs in ABBA groups with dummies, tails under their pairs, the two

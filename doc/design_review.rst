@@ -277,6 +277,13 @@ and the run that covers it now, with every analog block drawn.
      - ``make top`` and ``make sim`` build every layout that a configuration
        names, and CI runs ``make top`` first.
      - .ci/run.
+   * - D7
+     - 2.0 Vpp data at power-up reaches the stage 1 gates through the open
+       series switches, and at some clock alignments the votes follow it
+       (5.68 mV at tt).
+     - high
+     - Gate and well clamps to vss, cross capacitors.
+     - offset_isolation_aligned and isolation_votes.
    * - S1
      - A LOS window of 32 decisions with a quarter of them as hits gives a
        false los every 1.2 ms with strong data.

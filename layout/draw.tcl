@@ -40,11 +40,12 @@ proc draw::pin {text layer x1 y1 x2 y2} {
 # ----------------------------------------------------------------------------
 
 # stacked vias from layer `from` up to layer `to` centred on (x, y), where
-# 0 is li and 1 to 4 are metal1 to metal4
+# 0 is li and 1 to 5 are metal1 to metal5
 proc draw::stack {from to x y} {
     set cuts {0 {mcon 0.17 0.23 0.29} 1 {via1 0.26 0.32 0.32}
-              2 {via2 0.28 0.40 0.44} 3 {via3 0.32 0.44 0.44}}
-    set names {0 li 1 metal1 2 metal2 3 metal3 4 metal4}
+              2 {via2 0.28 0.40 0.44} 3 {via3 0.32 0.44 0.44}
+              4 {via4 1.18 1.24 1.60}}
+    set names {0 li 1 metal1 2 metal2 3 metal3 4 metal4 5 metal5}
     for {set level $from} {$level < $to} {incr level} {
         lassign [dict get $cuts $level] cut size lower upper
         foreach layer [list [dict get $names $level] [dict get $names [expr {$level + 1}]]] pad [list $lower $upper] {

@@ -71,8 +71,8 @@ proc term::via2 {x1 y1 x2 y2} {
 draw::begin ocola_term
 set term::sizes [term::read_sizes [file join $draw::root cells ocola_term.spice]]
 
-# The nfets of each side sit in a p-well of their own in the deep n-well, and
-# their guard rings are its taps.
+# The series switch and the shorting nfet of each side sit in p-wells of
+# their own in the deep n-well, and their guard rings are the wells' taps.
 set inside {guard 1 viagl 100 viagr 100}
 
 # Metal1 covers the gp columns (the generator's drains, which include both
@@ -81,8 +81,15 @@ set inside {guard 1 viagl 100 viagr 100}
 # switch, which carried data past it during calibration.
 set series   [term::mos xserp sky130_fd_pr__nfet_01v8_lvt {*}$inside viadrn +45 viasrc -45]
 set shorting [term::mos xshpn sky130_fd_pr__nfet_01v8_lvt {*}$inside viadrn -45 viasrc +45]
-set clamp    [term::mos xwcp sky130_fd_pr__nfet_01v8_lvt {*}$inside viadrn -45 viasrc +45]
 set shunt    [term::mos xshpp sky130_fd_pr__pfet_01v8 guard 0]
+
+# calibration clamps in the substrate outside the ring, guard rings on vss
+set wclamp [term::mos xwcp sky130_fd_pr__nfet_01v8 {*}$inside viadrn -45 viasrc +45]
+set gclamp [term::mos xgcp sky130_fd_pr__nfet_01v8 {*}$inside viadrn -45 viasrc +45]
+
+# cross capacitor, bottom plate on the gate line
+dict with term::sizes xcxp {}
+set cross [draw::device sky130_fd_pr__cap_mim_m3_1 w $w l $l]
 
 # logic gates take their poly from one end, towards their partner
 set invp [term::mos xinvp sky130_fd_pr__pfet_01v8 guard 0 topc 0]
@@ -103,12 +110,16 @@ set feed [draw::device sky130_fd_pr__res_high_po_0p35 w $w l $l guard 0]
 set seriesNf  [dict get $term::sizes xserp nf]
 set seriesCol [term::columns $series ndiffc $seriesNf]
 set shortCol  [term::columns $shorting ndiffc [dict get $term::sizes xshpn nf]]
-set clampCol  [term::columns $clamp ndiffc [dict get $term::sizes xwcp nf]]
+set wclampCol [term::columns $wclamp ndiffc [dict get $term::sizes xwcp nf]]
+set gclampCol [term::columns $gclamp ndiffc [dict get $term::sizes xgcp nf]]
 set logicCol  [term::columns $bufp pdiffc 1]
 set shuntCol  [term::columns $shunt pdiffc [dict get $term::sizes xshpp nf]]
 lassign [draw::bounds $series psubdiffcont] - - seriesHalf seriesTop
 lassign [draw::bounds $shorting psubdiffcont] - - shortHalf
-lassign [draw::bounds $clamp psubdiffcont] - - clampHalf
+lassign [draw::bounds $wclamp psubdiffcont] - - wclampHalf
+lassign [draw::bounds $gclamp psubdiffcont] - - gclampHalf
+lassign [draw::bounds $wclamp polycont] - - - clampPad
+lassign [draw::bounds $cross] crossLeft crossBottom crossRight crossTop
 lassign [draw::bounds $series polycont] - - - seriesPad
 lassign [draw::bounds $shorting polycont] - - - shortPad
 lassign [draw::bounds $shunt polycont] - - - shuntPad
@@ -135,13 +146,15 @@ set feedMiddle [expr {($feedBody + $feedTop) / 2.0}]
 # The p half is drawn left of the centre line and mirrored onto the right.
 # From the top: legs, deep n-well with its n-well ring, the shunt pfets and
 # the inverters in the ring's extension, the inverter nfets. An n-well strip
-# on the centre line parts the two p-wells. The gate and well feeds stand
-# outside the ring.
+# on the centre line parts the two sides, and one beside each shorting nfet
+# parts its well from the switch's. The feeds and the calibration clamps
+# stand outside the ring.
 
 set strip    0.42
-set clampX   [expr {-($strip + 0.25 + $clampHalf)}]
-set shortX   [expr {$clampX - $clampHalf - 0.4 - $shortHalf}]
-set seriesX  [expr {$shortX - $shortHalf - 0.8 - $seriesHalf}]
+set riseX    [expr {-($strip + 0.45)}]
+set shortX   [expr {$riseX - 0.6 - $shortHalf}]
+set seriesX  [expr {$shortX - $shortHalf - 1.8 - $seriesHalf}]
+set partX    [expr {$seriesX + $seriesHalf + 0.45}]
 set guardX   [expr {$seriesX - $seriesHalf + 0.085}]
 set ringIn   [expr {$seriesX - $seriesHalf - 0.5}]
 set wellLeft [expr {$ringIn - 1.1}]
@@ -150,6 +163,8 @@ set ringMid  [expr {($ringIn + $ringOut) / 2.0}]
 set wellTop  [expr {$seriesTop + 1.6}]
 set feedX    [expr {$ringOut - 1.2}]
 set tieX     [expr {$feedX - 1.2}]
+set wclampX  [expr {$tieX - 1.6 - $wclampHalf}]
+set gclampX  [expr {$wclampX - $wclampHalf - 0.6 - $gclampHalf}]
 set legsX    [expr {-0.24 - $legsRight}]
 set legsY    [expr {$wellTop + 1.5 + $legsTop}]
 set shuntX   [expr {$shortX - 0.9}]
@@ -166,7 +181,8 @@ set invnY    [expr {min($wellEnd - 0.5 - [lindex $invnContact 1],
                       $invpY + [lindex $invpPad 0] - 0.5 - [lindex $invnPad 1])}]
 set bottom   [expr {$invnY + [lindex $invnPad 0] - 2.4}]
 set top      [expr {$legsY + $legsTop + 1.5}]
-set left     [expr {$tieX - 1.8}]
+set left     [expr {$gclampX - $gclampHalf - 1.4}]
+set clampY   [expr {$clampPad + 0.5}]
 
 # inp comes down where the switch's strap and the legs' lower heads overlap
 set pitch  [expr {$legWidth + 0.48}]
@@ -187,6 +203,7 @@ draw::rect nwell $ringOut $wellEnd $ringIn [expr {$wellTop + 0.5}]
 draw::rect nwell $ringOut [expr {$wellTop - 1.1}] 0 [expr {$wellTop + 0.5}]
 draw::rect nwell $ringOut $wellEnd 0 [expr {-$wellTop + 1.1}]
 draw::rect nwell -$strip [expr {-$wellTop + 1.0}] 0 [expr {$wellTop - 1.0}]
+draw::rect nwell $partX [expr {-$wellTop + 1.0}] [expr {$partX + 0.9}] [expr {$wellTop - 1.0}]
 draw::tap n [expr {$ringOut + 0.4}] [expr {-$wellTop - 0.1}] [expr {$ringIn - 0.4}] [expr {$wellTop + 0.1}]
 draw::tap n [expr {$ringOut + 0.4}] [expr {$wellTop - 0.7}] 0 [expr {$wellTop + 0.1}]
 draw::tap n [expr {$ringOut + 0.4}] [expr {-$wellTop - 0.1}] 0 [expr {-$wellTop + 0.7}]
@@ -221,24 +238,49 @@ foreach side {1 -1} {
 }
 draw::rect metal2 [expr {$ringMid - 0.2}] [expr {-$gateY - 0.2}] [expr {$ringMid + 0.2}] [expr {$gateY + 0.2}]
 
-# guard ring to the shorting nfet's and the clamp's
-foreach y {2.5 -2.5} {
-    draw::rect metal1 [expr {$seriesX + $seriesHalf - 0.2}] [expr {$y - 1.5}] \
-        [expr {$shortX - $shortHalf + 0.2}] [expr {$y + 1.5}]
-    draw::rect metal1 [expr {$shortX + $shortHalf - 0.2}] [expr {$y - 1.5}] \
-        [expr {$clampX - $clampHalf + 0.2}] [expr {$y + 1.5}]
-}
-
 # ----------------------------------------------------------------------------
-# Half: shorting nfet and well clamp
+# Half: shorting nfet
 # ----------------------------------------------------------------------------
-# Even columns are vcm and go up to a strap across the centre line. The odd
-# ones go down: the shorting nfet's to gp, the clamp's to a strap that ends
-# on the clamp's guard ring.
+# Even columns and the guard ring are vcm and go up to a strap across the
+# centre line. The odd columns go down to gp.
 
 term::put $shorting $shortX 0
-term::put $clamp $clampX 0
-foreach device [list $shortX $clampX] columns [list $shortCol $clampCol] {
+foreach x $shortCol index [lsearch -all $shortCol *] {
+    set x [expr {$shortX + $x}]
+    if {$index % 2} {
+        term::via1 [expr {$x - 0.13}] -4.5 [expr {$x + 0.13}] -1.0
+    } else {
+        term::via1 [expr {$x - 0.13}] 1.0 [expr {$x + 0.13}] 4.5
+    }
+}
+set edge [expr {$shortHalf - 0.085}]
+foreach x [list [expr {$shortX - $edge}] [expr {$shortX + $edge}]] {
+    term::via1 [expr {$x - 0.13}] 1.0 [expr {$x + 0.13}] 4.5
+}
+draw::rect metal2 [expr {$shortX - $edge - 0.16}] 1.0 0 4.5
+
+# close: gate bars, up to metal3 beside the centre line
+foreach side {1 -1} {
+    set y [expr {$side * $closeY}]
+    set reach [expr {[lindex $shortCol end] - 0.04}]
+    draw::rect metal1 [expr {$shortX - $reach}] [expr {$side * ($shortPad - 0.2)}] \
+        [expr {$shortX + $reach}] [expr {$side * ($shortPad + 0.75)}]
+    draw::stack 1 2 $shortX $y
+    draw::rect metal2 [expr {$shortX - 0.2}] [expr {$y - 0.2}] [expr {$riseX + 0.2}] [expr {$y + 0.2}]
+    draw::stack 2 3 $riseX $y
+}
+draw::rect metal3 [expr {$riseX - 0.2}] $shuntY [expr {$riseX + 0.2}] $closeY
+draw::stack 3 4 $riseX $shuntY
+
+# ----------------------------------------------------------------------------
+# Half: calibration clamps
+# ----------------------------------------------------------------------------
+# Even columns are vss and go up to a strap that ends on both sides of the
+# guard ring. The odd ones go down: the well clamp's to the well tie on
+# metal3, the gate clamp's to the gate line over metal3.
+
+foreach device [list $wclampX $gclampX] columns [list $wclampCol $gclampCol] half [list $wclampHalf $gclampHalf] {
+    term::put [expr {$device == $wclampX ? $wclamp : $gclamp}] $device 0
     foreach x $columns index [lsearch -all $columns *] {
         set x [expr {$device + $x}]
         if {$index % 2} {
@@ -247,26 +289,58 @@ foreach device [list $shortX $clampX] columns [list $shortCol $clampCol] {
             term::via1 [expr {$x - 0.13}] 1.0 [expr {$x + 0.13}] 4.5
         }
     }
-}
-draw::rect metal2 [expr {$shortX + [lindex $shortCol 0] - 0.16}] 1.0 0 4.5
-set edge [expr {$clampX - $clampHalf + 0.085}]
-term::via1 [expr {$edge - 0.13}] -4.5 [expr {$edge + 0.13}] -1.0
-draw::rect metal2 [expr {$edge - 0.16}] -4.5 [expr {$clampX + [lindex $clampCol end-1] + 0.16}] -1.0
-
-# close: gate bars of both, up to metal3 at the clamp
-foreach side {1 -1} {
-    set y [expr {$side * $closeY}]
-    foreach x [list $shortX $clampX] columns [list $shortCol $clampCol] {
-        set reach [expr {[lindex $columns end] - 0.04}]
-        draw::rect metal1 [expr {$x - $reach}] [expr {$side * ($shortPad - 0.2)}] \
-            [expr {$x + $reach}] [expr {$side * ($shortPad + 0.75)}]
-        draw::stack 1 2 $x $y
+    set edge [expr {$half - 0.085}]
+    foreach x [list [expr {$device - $edge}] [expr {$device + $edge}]] {
+        term::via1 [expr {$x - 0.13}] 1.0 [expr {$x + 0.13}] 4.5
     }
-    draw::rect metal2 [expr {$shortX - 0.2}] [expr {$y - 0.2}] [expr {$clampX + 0.2}] [expr {$y + 0.2}]
-    draw::stack 2 3 $clampX $y
+    draw::rect metal2 [expr {$device - $edge - 0.16}] 1.0 [expr {$device + $edge + 0.16}] 4.5
+    draw::rect metal2 [expr {$device + [lindex $columns 1] - 0.16}] -4.5 \
+        [expr {$device + [lindex $columns end-1] + 0.16}] -1.0
+
+    # gate bars, close at the lower one
+    set reach [expr {[lindex $columns end] - 0.04}]
+    foreach side {1 -1} {
+        draw::rect metal1 [expr {$device - $reach}] [expr {$side * ($clampPad - 0.2)}] \
+            [expr {$device + $reach}] [expr {$side * ($clampPad + 0.75)}]
+    }
+    draw::stack 1 2 $device $clampY
+    draw::stack 1 2 $device [expr {-$clampY}]
 }
-draw::rect metal3 [expr {$clampX - 0.2}] $shuntY [expr {$clampX + 0.2}] $closeY
-draw::stack 3 4 $clampX $shuntY
+
+# vss straps to each other and to the substrate ring
+draw::rect metal2 [expr {$left + 0.1}] 1.0 [expr {$wclampX - $wclampHalf + 0.3}] 4.5
+term::via1 [expr {$left + 0.27}] 1.0 [expr {$left + 0.53}] 4.5
+
+# close from the centre row on metal4, to both gate bars
+foreach side {1 -1} {
+    set y [expr {$side * $clampY}]
+    draw::rect metal2 [expr {$gclampX - 0.2}] [expr {$y - 0.2}] [expr {$wclampX + 0.2}] [expr {$y + 0.2}]
+    draw::stack 2 4 $wclampX $y
+}
+draw::rect metal4 [expr {$wclampX - 0.2}] $shuntY [expr {$wclampX + 0.2}] $clampY
+
+# well clamp drains to the tie
+term::via2 [expr {$wclampX - 0.5}] -1.4 [expr {$wclampX + 0.5}] -1.1
+draw::rect metal3 [expr {$wclampX - 0.6}] -1.5 [expr {$tieX + 0.2}] -1.0
+
+# Gate clamp drains to the gate feed on metal3, between the well tie's two
+# risers
+term::via2 [expr {$gclampX - 0.3}] -1.4 [expr {$gclampX + 0.3}] -1.1
+draw::rect metal3 [expr {$gclampX - 0.4}] -1.5 [expr {$gclampX + 0.4}] 2.9
+draw::rect metal3 [expr {$gclampX - 0.4}] 2.5 [expr {$feedX + 0.2}] 2.9
+draw::rect metal3 [expr {$feedX - 0.2}] 2.5 [expr {$feedX + 0.2}] $gateY
+draw::stack 2 3 $feedX $gateY
+
+# ----------------------------------------------------------------------------
+# Half: cross capacitor
+# ----------------------------------------------------------------------------
+# Mirrored, so that the bottom plate faces gp's riser and the top plate's
+# strip the outside. The top plate is joined at the top level.
+
+set crossX [expr {$gpX - 0.7 - $crossRight - 0.05}]
+set crossY -2.85
+term::put $cross $crossX $crossY h
+draw::rect metal3 [expr {$crossX + 1.5}] [expr {$crossY + $crossBottom}] $gpX [expr {$crossY + $crossTop}]
 
 # ----------------------------------------------------------------------------
 # Half: gate and well feeds
@@ -367,7 +441,20 @@ foreach y [list $upper 2.75 [expr {$shuntY - 1.3}]] {
 # close across the centre line to the buffer
 lassign $logicCol leftColumn rightColumn
 set drain [expr {$logicX + $leftColumn}]
-draw::rect metal4 [expr {$clampX - 0.2}] [expr {$shuntY - 0.2}] [expr {$drain + 0.2}] [expr {$shuntY + 0.2}]
+draw::rect metal4 [expr {$wclampX - 0.2}] [expr {$shuntY - 0.2}] [expr {0.2 - $wclampX}] [expr {$shuntY + 0.2}]
+
+# inn to the left capacitor on metal4, inp to the right one on metal5, each
+# onto its top plate away from the bottom plate's strip
+draw::stack 3 4 [expr {-$inpX}] 2.0
+draw::rect metal4 [expr {$crossX - 0.3}] 1.7 [expr {0.3 - $inpX}] 2.3
+draw::rect metal4 [expr {$crossX - 0.3}] $crossY [expr {$crossX + 0.3}] 2.3
+draw::stack 3 5 $inpX 3.6
+draw::rect metal5 [expr {$inpX - 0.8}] 2.8 [expr {0.0 - $crossX}] 4.4
+set joinX [expr {-0.8 - $crossX}]
+set joinY [expr {$crossY + $crossBottom - 1.0}]
+draw::rect metal5 [expr {$joinX - 0.8}] [expr {$joinY - 0.8}] [expr {$joinX + 0.8}] 4.4
+draw::stack 4 5 $joinX $joinY
+draw::rect metal4 [expr {$joinX - 0.3}] $joinY [expr {$joinX + 0.3}] $crossY
 
 # ----------------------------------------------------------------------------
 # Top: switch drive

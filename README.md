@@ -6,7 +6,8 @@ four CML stages use gyrator-C active-inductor loads with feedback resistance,
 and its headline figure is the input offset after a start-up calibration. At
 power-up the amplifier isolates its inputs, measures its own offset with a
 StrongARM comparator, trims it with a six-bit current DAC and only then hands
-data to the CDR, so calibration works with data already present on the link.
+data to the CDR, so calibration works with up to 2.0 Vpp of data already
+present on the link.
 A loss-of-signal detector on stage 2 drives the pin los at four threshold
 codes with 3 dB of hysteresis.
 
@@ -140,9 +141,13 @@ ngspice has no periodic noise analysis and its devices are silent in a
 transient. The bandwidth is referred to the open-circuit source behind
 50 ohm a side and normalised to its value at 1 MHz, as the eye and noise
 are, while gain and peaking are referred to the pins. The offset rows of the
-top bench calibrate 8 mismatch samples a corner with the source quiet, the
-row offset_isolation calibrates the nominal circuit with 2.0 Vpp PRBS7 on
-the source throughout, and the row offset_largest calibrates the draw with
+top bench calibrate 8 mismatch samples a corner with the source quiet. The
+rows offset_isolation and offset_isolation_aligned calibrate the nominal
+circuit with 2.0 Vpp PRBS7 on the source throughout, the second with the
+clock moved by 9 and 19 bits against the data, and the row isolation_votes
+holds the trim two and three steps either side of the null with that data
+present and counts the comparator's votes that differ from the quiet ones.
+The row offset_largest calibrates the draw with
 the largest pre-trim offset of 300 screened seeds at ff_cold and ss_hot.
 The model rows come from the Verilog-A model in `model/`, whose parameters
 the model bench fits at each corner from block runs of the extracted
