@@ -61,9 +61,9 @@ gmid: $(VENV)/.done
 # ----------------------------------------------------------------------------
 
 # the main job: whole circuit with its logic at typical
-# the nominal run alone, without the row offset_isolation's 2.0 Vpp case
+# the nominal run alone, without the 2.0 Vpp cases of the isolation rows
 top: setup layout
-	signoff sim $(CONFIG) top --corner tt --samples 0 --at cal_amp=0
+	signoff sim $(CONFIG) top --corner tt --samples 0 --at cal_amp=0 --at cal_shift=0
 	@cat build/signoff/ocola.sim.top/spec/top/tt*/post.log
 
 # one bench at one corner while designing, e.g. make sim BENCH=eye CORNER=ss_hot
@@ -76,7 +76,7 @@ CROSSINGS := ff_hot_lowpoly ff_hot_highpoly ss_cold_lowpoly ss_hot_highpoly ff_c
 crossings: setup layout
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
-	    signoff sim benches/crossings.toml ac stability noise eye dac top --corner $$corner \
+	    signoff sim benches/crossings.toml ac stability noise eye dac top isolation --corner $$corner \
 	        --samples 0 -j 8 --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1; \
 	    signoff sim benches/crossings.toml comparator --corner $$corner --samples 5 -j 5 \
 	        --out build/crossings/$${corner}_comparator >> build/crossings/$$corner.txt 2>&1; \

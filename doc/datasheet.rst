@@ -352,21 +352,21 @@ a transient. Stretch rows are printed and gate nothing.
    * - offset
      - input-referred offset after calibration, every mismatch draw
      - at most 1 mV
-     - 0.2381 mV, worst of 32
-     - 0.1581 mV (tt sample 3, worst of 8)
-     - top bench, ss_hot sample 1, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
+     - 0.1855 mV, worst of 32
+     - 0.1607 mV (tt sample 3, worst of 8)
+     - top bench, ss_hot sample 3, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - offset_stretch
      - input-referred offset after calibration, every mismatch draw
      - at most 0.5 mV (stretch)
-     - 0.2381 mV, worst of 32
-     - 0.1581 mV (tt sample 3, worst of 8)
-     - top bench, ss_hot sample 1, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
+     - 0.1855 mV, worst of 32
+     - 0.1607 mV (tt sample 3, worst of 8)
+     - top bench, ss_hot sample 3, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - offset_pre
      - input-referred offset before trim, printed beside the calibrated offset
      - printed only (stretch)
-     - 2.95 mV, worst of 32
-     - 2.885 mV (tt sample 7, worst of 8)
-     - top bench, ss_cold sample 7, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
+     - 2.506 mV, worst of 32
+     - 2.445 mV (tt sample 4, worst of 8)
+     - top bench, ss_cold sample 4, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - cal_cycles
      - 25 MHz clock cycles from reset release to calibration done
      - at most 96 cycles
@@ -376,8 +376,8 @@ a transient. Stretch rows are printed and gate nothing.
    * - supply
      - supply current in data mode, averaged over a transient window
      - at most 13 mA
-     - 10.6 mA
-     - 10.6 mA
+     - 10.61 mA
+     - 10.61 mA
      - top bench, tt, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - gain
      - differential gain from the input pins, default peaking code
@@ -388,38 +388,38 @@ a transient. Stretch rows are printed and gate nothing.
    * - bandwidth
      - -3 dB bandwidth into 50 fF per side, default peaking code
      - at least 0.8 GHz
-     - 1.098 GHz, worst of 4
-     - 1.619 GHz
+     - 1.09 GHz, worst of 4
+     - 1.601 GHz
      - ac bench, ss_hot code=2, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - bandwidth_stretch
      - -3 dB bandwidth into 50 fF per side, default peaking code
      - at least 1.1 GHz (stretch)
-     - 1.098 GHz, worst of 4
-     - 1.619 GHz
+     - 1.09 GHz, worst of 4
+     - 1.601 GHz
      - ac bench, ss_hot code=2, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - peaking
      - gain peaking above the low-frequency gain, every peaking code
      - at most 1.5 dB
-     - 0.8984 dB, worst of 16
+     - 0.8963 dB, worst of 16
      - 0 dB (tt code=0, worst of 4)
      - ac bench, ff_cold code=3, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - stability
      - chain output deviation from its final value later than 2 ns after a small input step, in percent of the step's output, every peaking code
      - at most 5 %
-     - 0.3821 %, worst of 16
-     - 0.2532 % (tt code=0, worst of 4)
+     - 0.4104 %, worst of 16
+     - 0.2796 % (tt code=0, worst of 4)
      - stability bench, ss_cold code=0, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - eye
      - horizontal eye opening, 20 mVpp PRBS7 source through 50 ohm per side, 80 ps edges
      - at least 0.75 UI
-     - 0.9332 UI, worst of 4
-     - 0.9637 UI
+     - 0.9319 UI, worst of 4
+     - 0.9636 UI
      - eye bench, ss_hot, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - noise
      - input-referred noise 1 MHz to 1 GHz, source and termination included, .noise with the clock stopped
      - at most 300 uVrms
-     - 217.3 uVrms, worst of 4
-     - 168.1 uVrms
+     - 217.5 uVrms, worst of 4
+     - 168.3 uVrms
      - noise bench, ss_hot, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - comparator_offset
      - StrongARM comparator input offset, sigma over mismatch draws
@@ -430,8 +430,8 @@ a transient. Stretch rows are printed and gate nothing.
    * - model_bandwidth
      - model -3 dB bandwidth against the transistors at the same corner, default code
      - at most 10 %
-     - 2.535 %, worst of 4
-     - 1.621 %
+     - 2.525 %, worst of 4
+     - 1.556 %
      - model bench, ss_hot, model, fitted to block runs of the extracted blocks
    * - model_yield
      - share of 300 fixed-seed offset draws that the model calibrates to 1.0 mV or less
@@ -442,7 +442,7 @@ a transient. Stretch rows are printed and gate nothing.
    * - model_eye
      - model horizontal eye opening, 20 mVpp PRBS15 source through 50 ohm per side
      - at least 0.75 UI
-     - 0.9839 UI, worst of 4
+     - 0.9838 UI, worst of 4
      - 0.9902 UI
      - model bench, ss_hot, model, fitted to block runs of the extracted blocks
    * - logic_bench
@@ -492,13 +492,13 @@ a transient. Stretch rows are printed and gate nothing.
      - -2 to 2 dB
      - open, in signoff/pending
      - 
-     - los bench, not run
+     - los bench, unmet in mismatch samples at tt
    * - los_hysteresis
      - ratio of the level at which los falls to the level at which it rises, worst code
      - 2 to 5 dB
      - open, in signoff/pending
      - 
-     - los bench, not run
+     - los bench, unmet in mismatch samples at tt and at ss_cold
    * - los_response
      - time for los to rise after the signal stops and to fall after it starts, at twice the fall level, worst code
      - at most 25 us
@@ -516,49 +516,61 @@ a transient. Stretch rows are printed and gate nothing.
      - at most 0 bits
      - open, in signoff/pending
      - 
-     - modes bench, not run
+     - modes bench, not built yet
    * - eye_modes
      - horizontal eye of 20 mVpp PRBS7 data through 50 ohm per side with both comparators clocking and the trim stepping from 31 to 32 and back
      - at least 0.75 UI
      - open, in signoff/pending
      - 
-     - modes bench, not run
+     - modes bench, not built yet
    * - bg_recovery
      - time for the background loop to bring a 3 mV input offset step back within 1.0 mV, balanced data at 10 mVpp at the pins, worst of 100 seeds
      - at most 30 ms
      - open, in signoff/pending
      - 
-     - bgloop bench, not run
+     - bgloop bench, not built yet
    * - bg_locked
      - trim moves over 1000 windows with the clock locked to the data, sampling mid-bit and at the bit boundary
      - at most 0 moves
      - open, in signoff/pending
      - 
-     - bgloop bench, not run
+     - bgloop bench, not built yet
    * - eye_trimmed
      - horizontal eye of the calibrated circuit with mismatch, 20 mVpp PRBS7 source through 50 ohm per side
      - at least 0.75 UI
-     - 0.9235 UI, worst of 32
-     - 0.9551 UI (tt sample 4, worst of 8)
-     - top bench, ss_hot sample 1, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
+     - 0.9314 UI, worst of 32
+     - 0.9522 UI (tt sample 5, worst of 8)
+     - top bench, ss_hot sample 5, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - offset_largest
      - input-referred offset after calibration of the draw with the largest pre-trim offset of 300 screened seeds
      - at most 1 mV
-     - 0.09758 mV, worst of 2
+     - 0.07487 mV, worst of 2
      - not run at tt
      - largest bench, ss_hot, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - offset_largest_pre
      - input-referred offset before trim of the largest of 300 screened draws, printed beside its calibrated offset
      - printed only (stretch)
-     - 4.626 mV, worst of 2
+     - 4.142 mV, worst of 2
      - not run at tt
      - largest bench, ss_hot, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - offset_isolation
-     - input-referred offset after a calibration with 2.0 Vpp PRBS7 on the source throughout, so the open series switches isolate the chain
+     - input-referred offset after a calibration with 2.0 Vpp PRBS7 on the source throughout
      - at most 1 mV
-     - 0.1971 mV, worst of 4
+     - 0.197 mV, worst of 4
      - 0.1723 mV
      - top bench, ss_hot cal_amp=2.0, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
+   * - offset_isolation_aligned
+     - input-referred offset after a calibration with 2.0 Vpp PRBS7 on the source throughout, the clock moved by 9 and 19 bits against the data
+     - at most 1 mV
+     - 0.2051 mV, worst of 8
+     - 0.1723 mV (tt cal_amp=2.0 cal_shift=9, worst of 2)
+     - top bench, ss_hot cal_amp=2.0 cal_shift=9, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
+   * - isolation_votes
+     - comparator votes that differ from the quiet vote with the trim held about 2 and 3 steps either side of the null and 2.0 Vpp PRBS7 on the source, short high
+     - at most 0 votes
+     - 0 votes, worst of 4
+     - 0 votes
+     - isolation bench, tt, ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic
    * - offset_powerup
      - offset after a calibration released 1 ms after power-up, coupling capacitors of 100 nF starting empty
      - at most 1 mV
@@ -600,7 +612,7 @@ a transient. Stretch rows are printed and gate nothing.
      - at most 1 MHz
      - open, in signoff/pending
      - 
-     - los bench, not run
+     - los bench, unmet in mismatch samples at tt
    * - chain_bandwidth
      - -3 dB bandwidth of the drawn chain from the stage 1 gates to the outputs, loaded by the comparator and 50 fF a side, default peaking code, extracted
      - at least 0.8 GHz
@@ -610,8 +622,8 @@ a transient. Stretch rows are printed and gate nothing.
    * - term_return_loss
      - differential return loss at the pins against 100 ohm, worst from 10 MHz to 1.25 GHz, data mode, stage 1 as the load, extracted
      - at least 15 dB
-     - 17.43 dB, worst of 4
-     - 18.72 dB
+     - 16.08 dB, worst of 4
+     - 17.36 dB
      - term bench, ff_cold, extracted
    * - term_series
      - on-resistance of one series switch in data mode, at vcm, extracted
@@ -690,35 +702,35 @@ described in the OCOLA design notes, section 8.
      - Model draws at 1.0 mV or less after trim (%, draws)
    * - tt
      - 1.51
-     - 1.55 (8)
+     - 1.46 (8)
      - 5.10
-     - 2.88
+     - 2.44
      - 0.27
      - 0.16
      - 100.0 (300)
    * - ss_hot
      - 1.53
-     - 1.55 (8)
+     - 1.46 (8)
      - 5.14
-     - 2.83
+     - 2.46
      - 0.27
-     - 0.24
+     - 0.19
      - 100.0 (300)
    * - ss_cold
      - 1.53
-     - 1.57 (8)
+     - 1.47 (8)
      - 5.14
-     - 2.95
+     - 2.51
      - 0.22
-     - 0.13
+     - 0.14
      - 100.0 (300)
    * - ff_cold
      - 1.51
-     - 1.56 (8)
+     - 1.46 (8)
      - 5.09
-     - 2.95
+     - 2.46
      - 0.23
-     - 0.16
+     - 0.14
      - 100.0 (300)
 
 The model's figures are from the model bench's runs at each corner (draws.csv and summary.txt). The top bench's figures are the rows offset_pre and offset of the top bench at its mismatch samples (ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic).
@@ -740,84 +752,84 @@ corner and code below. The model_bandwidth row holds code 2.
      - Error (%)
    * - tt
      - 0
-     - 1.475
-     - 1.450
-     - +1.67
+     - 1.459
+     - 1.436
+     - +1.63
    * - tt
      - 1
-     - 1.550
-     - 1.525
-     - +1.62
+     - 1.533
+     - 1.509
+     - +1.57
    * - tt
      - 2
-     - 1.645
-     - 1.619
-     - +1.62
+     - 1.626
+     - 1.601
+     - +1.56
    * - tt
      - 3
-     - 1.766
-     - 1.737
-     - +1.67
+     - 1.743
+     - 1.716
+     - +1.58
    * - ss_hot
      - 0
-     - 1.068
-     - 1.042
-     - +2.46
+     - 1.061
+     - 1.035
+     - +2.51
    * - ss_hot
      - 1
-     - 1.093
-     - 1.067
-     - +2.41
+     - 1.086
+     - 1.060
+     - +2.40
    * - ss_hot
      - 2
-     - 1.125
-     - 1.097
-     - +2.54
+     - 1.117
+     - 1.089
+     - +2.52
    * - ss_hot
      - 3
-     - 1.162
-     - 1.134
-     - +2.47
+     - 1.153
+     - 1.126
+     - +2.45
    * - ss_cold
      - 0
-     - 1.971
      - 1.936
-     - +1.81
+     - 1.905
+     - +1.65
    * - ss_cold
      - 1
-     - 2.084
      - 2.046
-     - +1.82
+     - 2.012
+     - +1.66
    * - ss_cold
      - 2
-     - 2.213
      - 2.173
-     - +1.85
+     - 2.137
+     - +1.69
    * - ss_cold
      - 3
-     - 2.362
-     - 2.319
-     - +1.89
+     - 2.318
+     - 2.279
+     - +1.73
    * - ff_cold
      - 0
-     - 2.373
-     - 2.348
-     - +1.07
+     - 2.330
+     - 2.307
+     - +0.98
    * - ff_cold
      - 1
-     - 2.543
-     - 2.518
-     - +0.99
+     - 2.498
+     - 2.473
+     - +1.02
    * - ff_cold
      - 2
-     - 2.738
-     - 2.713
-     - +0.95
+     - 2.691
+     - 2.668
+     - +0.88
    * - ff_cold
      - 3
-     - 2.958
-     - 2.936
-     - +0.76
+     - 2.907
+     - 2.886
+     - +0.73
 
 Both bandwidths are taken from the open-circuit source with 50 ohm and 50 fF a side. The transistors' are from the model bench's block run of each corner, on the extracted blocks, and the model's from the model bench's runs at each corner (draws.csv and summary.txt).
 
@@ -844,7 +856,7 @@ The eye at the corner with the least bandwidth is shown below.
 .. figure:: datasheet/eye.png
    :width: 640px
 
-   Eye of outp - outn for a 20 mVpp PRBS7 source, folded at 800 ps over the last 254 unit intervals, horizontal opening 0.933 UI, eye bench at ss_hot (ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic).
+   Eye of outp - outn for a 20 mVpp PRBS7 source, folded at 800 ps over the last 254 unit intervals, horizontal opening 0.932 UI, eye bench at ss_hot (ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic).
 
 .. end of generated: figure_eye
 
@@ -994,8 +1006,9 @@ the pins.
      - 16.0
 
 In mismatch samples at tt the comparator's zero moves once its coupled inputs
-are released, so the level at which los rises falls up to 3.9 dB below the
-table, and in one sample los stays low. The rows los_threshold,
+are released, so the level at which los rises falls up to 4.6 dB below the
+table, and in one sample los stays low. At ss_cold the hysteresis of code 0
+is 1.9 dB, under the 2 dB that los_hysteresis asks. The rows los_threshold,
 los_hysteresis and los_corner are therefore unmet.
 
 The levels measured at every corner are listed below.
@@ -1024,9 +1037,9 @@ The levels measured at every corner are listed below.
    * - tt
      - 1
      - 5.6
-     - 5.23
+     - 5.05
      - 7.05
-     - 2.60
+     - 2.90
      - 18.7
      - 9.8
    * - tt
@@ -1041,8 +1054,8 @@ The levels measured at every corner are listed below.
      - 3
      - 11.3
      - 10.07
-     - 14.39
-     - 3.10
+     - 14.56
+     - 3.20
      - 18.1
      - 9.4
    * - ss_hot
@@ -1080,9 +1093,9 @@ The levels measured at every corner are listed below.
    * - ss_cold
      - 0
      - 4.0
-     - 3.73
+     - 3.78
      - 4.70
-     - 2.00
+     - 1.90
      - 19.8
      - 10.5
    * - ss_cold
@@ -1128,11 +1141,11 @@ The levels measured at every corner are listed below.
    * - ff_cold
      - 2
      - 8.0
-     - 8.00
+     - 7.73
      - 10.31
-     - 2.20
+     - 2.50
      - 18.1
-     - 10.8
+     - 10.2
    * - ff_cold
      - 3
      - 11.3
@@ -1238,82 +1251,82 @@ because the shunts carry no DC current.
    * - tt
      - 0
      - 34.30
-     - 1.451
+     - 1.436
      - 0.00
    * - tt
      - 1
      - 34.30
-     - 1.526
+     - 1.510
      - 0.00
    * - tt
      - 2
      - 34.30
-     - 1.619
+     - 1.601
      - 0.00
    * - tt
      - 3
      - 34.30
-     - 1.738
+     - 1.718
      - 0.00
    * - ss_hot
      - 0
      - 34.35
-     - 1.043
+     - 1.036
      - 0.00
    * - ss_hot
      - 1
      - 34.35
-     - 1.068
+     - 1.061
      - 0.00
    * - ss_hot
      - 2
      - 34.35
-     - 1.098
+     - 1.090
      - 0.00
    * - ss_hot
      - 3
      - 34.35
-     - 1.135
+     - 1.126
      - 0.00
    * - ss_cold
      - 0
      - 35.11
-     - 1.938
+     - 1.907
      - 0.00
    * - ss_cold
      - 1
      - 35.11
-     - 2.048
+     - 2.013
      - 0.00
    * - ss_cold
      - 2
      - 35.11
-     - 2.175
+     - 2.138
      - 0.07
    * - ss_cold
      - 3
      - 35.11
-     - 2.321
-     - 0.28
+     - 2.281
+     - 0.27
    * - ff_cold
      - 0
      - 32.92
-     - 2.349
+     - 2.309
      - 0.00
    * - ff_cold
      - 1
      - 32.92
-     - 2.518
+     - 2.475
      - 0.11
    * - ff_cold
      - 2
      - 32.92
-     - 2.714
+     - 2.668
      - 0.40
    * - ff_cold
      - 3
      - 32.92
-     - 2.937
+     - 2.888
      - 0.90
 
 The figures are measured from the raw files of the ac bench at every corner and code (ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic), with 50 fF a side. The bandwidth is referred to the open-circuit source behind 50 ohm a side and normalised to its own value at 1 MHz, as the eye and noise rows are.
@@ -1405,10 +1418,10 @@ levels of the eye bench are given below.
      - 0.906
      - 1.518
      - 0.900
-     - 1.225
+     - 1.224
      - 1.230
      - 1.209
-     - 1.187
+     - 1.186
    * - ss_hot
      - 1.369
      - 0.833
@@ -1416,17 +1429,17 @@ levels of the eye bench are given below.
      - 0.828
      - 1.023
      - 1.101
-     - 1.078
+     - 1.077
      - 1.045
    * - ss_cold
-     - 1.654
+     - 1.653
      - 0.758
      - 1.641
-     - 0.752
+     - 0.753
      - 1.743
      - 1.206
      - 1.197
-     - 1.169
+     - 1.168
    * - ff_cold
      - 1.649
      - 0.991
@@ -1437,6 +1450,6 @@ levels of the eye bench are given below.
      - 1.302
      - 1.293
 
-The levels are the 2nd and 98th percentiles in time over the last 254 unit intervals of the eye bench at tt, ss_hot, ss_cold and ff_cold (ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic). Over these corners the high levels of outp and outn lie 0.28 to 0.48 V above the average common mode, and their low levels 0.21 to 0.42 V below it.
+The levels are the 2nd and 98th percentiles in time over the last 254 unit intervals of the eye bench at tt, ss_hot, ss_cold and ff_cold (ocola_term and ocola_chain and ocola_dac and ocola_comp and ocola_bias extracted, the rest schematic). Over these corners the high levels of outp and outn lie 0.28 to 0.49 V above the average common mode, and their low levels 0.21 to 0.42 V below it.
 
 .. end of generated: cdr

@@ -980,6 +980,15 @@ devices with 85 C and 1.71 V, and stays as the row gain_fast_hot of the
 project's own (ff_cold with temp 85 C and vdd 1.71 V, which the poly corner
 does not move).
 
+After the termination's change of section 2.43, the ac and isolation benches
+ran again at every crossing through ``signoff sim benches/crossings.toml``,
+and ``make crossings`` now includes the isolation bench. The bandwidth from
+the source at code 2 was 1.330 to 2.155 GHz, 1 to 3 % under the table above.
+No vote of 48 differed from the quiet vote at any crossing, and the output at
+the sampling instants stayed within 8.3 mV of its quiet level, the most at
+ss, 1.71 V, 85 C with high poly, where the cross capacitors run 11 % above
+their typical value. The other benches of the table were not run again.
+
 7. CPU time
 ===========
 
@@ -1001,6 +1010,36 @@ in copies, so their runs are in that table alone.
 
 Before section 2.39 the top bench's runs set CI's time: a clean clone of
 c3922eb took 234 CPU-minutes, 145 of them in the top bench's 40 runs.
+
+The CI run behind the table, of a clean clone at deb9adc, took 189.7
+CPU-minutes (182.7 user, 7.0 system) and 31 min 49 s, so the budget is
+missed. The change of section 2.43 added 8 calibrations with 2.0 Vpp on the
+source (row offset_isolation_aligned, 219 to 291 s each, 1,996 s in all) and
+the isolation bench (4 runs, 490 s). The benches that were there before took
+1.3 to 2.5 times as long as in the CI run of 7970cbb (eye 40 to 99 s, los
+593 to 1,072 s, flow 275 to 441 s, largest 725 to 1,000 s), so this machine
+ran slower, and the work of 7970cbb would have cost about 146 CPU-minutes on
+it. Three attempts to shorten the calibrations with data are recorded, each
+on the top bench at tt with the clock moved by 19 bits, the second and third
+as wall time beside a run of the deck as it is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - ``make top``, CI's first step, runs the nominal case at one alignment
+       in place of the three of the sweep
+     - two runs of about 60 s less, kept
+   * - relative tolerance 2e-3 in place of 1e-3
+     - 8 % shorter, but the search ended at trim 31 in place of 32 and the
+       eye moved from 0.923 to 0.871 UI, so dropped
+   * - Gear integration in place of trapezoidal
+     - 19 % longer, dropped
+
+A calibration with data costs about 250 s against 60 s for a quiet one,
+because every PRBS edge in its 2.7 us sets steps of its own. The 12 such runs
+hold about 50 CPU-minutes, and they are what a later change must shorten.
 
 8. Behavioural model
 ====================

@@ -57,6 +57,26 @@ proc term::via1 {x1 y1 x2 y2} {
     draw::rect via1 $x1 [expr {$y1 + 0.06}] $x2 [expr {$y2 - 0.06}]
 }
 
+# Columns of a device centred at x: even ones up to metal2 over the upper
+# half, odd ones down over the lower half. With a guard ring half wide, its
+# two sides join the upper strap as well.
+proc term::split_columns {x columns {half ""}} {
+    foreach column $columns index [lsearch -all $columns *] {
+        set column [expr {$x + $column}]
+        if {$index % 2} {
+            term::via1 [expr {$column - 0.13}] -4.5 [expr {$column + 0.13}] -1.0
+        } else {
+            term::via1 [expr {$column - 0.13}] 1.0 [expr {$column + 0.13}] 4.5
+        }
+    }
+    if {$half ne ""} {
+        set edge [expr {$half - 0.085}]
+        foreach side [list [expr {$x - $edge}] [expr {$x + $edge}]] {
+            term::via1 [expr {$side - 0.13}] 1.0 [expr {$side + 0.13}] 4.5
+        }
+    }
+}
+
 # vias from metal2 to metal3 over an area
 proc term::via2 {x1 y1 x2 y2} {
     draw::rect metal2 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
@@ -245,19 +265,8 @@ draw::rect metal2 [expr {$ringMid - 0.2}] [expr {-$gateY - 0.2}] [expr {$ringMid
 # centre line. The odd columns go down to gp.
 
 term::put $shorting $shortX 0
-foreach x $shortCol index [lsearch -all $shortCol *] {
-    set x [expr {$shortX + $x}]
-    if {$index % 2} {
-        term::via1 [expr {$x - 0.13}] -4.5 [expr {$x + 0.13}] -1.0
-    } else {
-        term::via1 [expr {$x - 0.13}] 1.0 [expr {$x + 0.13}] 4.5
-    }
-}
-set edge [expr {$shortHalf - 0.085}]
-foreach x [list [expr {$shortX - $edge}] [expr {$shortX + $edge}]] {
-    term::via1 [expr {$x - 0.13}] 1.0 [expr {$x + 0.13}] 4.5
-}
-draw::rect metal2 [expr {$shortX - $edge - 0.16}] 1.0 0 4.5
+term::split_columns $shortX $shortCol $shortHalf
+draw::rect metal2 [expr {$shortX - $shortHalf - 0.075}] 1.0 0 4.5
 
 # close: gate bars, up to metal3 beside the centre line
 foreach side {1 -1} {
@@ -281,19 +290,8 @@ draw::stack 3 4 $riseX $shuntY
 
 foreach device [list $wclampX $gclampX] columns [list $wclampCol $gclampCol] half [list $wclampHalf $gclampHalf] {
     term::put [expr {$device == $wclampX ? $wclamp : $gclamp}] $device 0
-    foreach x $columns index [lsearch -all $columns *] {
-        set x [expr {$device + $x}]
-        if {$index % 2} {
-            term::via1 [expr {$x - 0.13}] -4.5 [expr {$x + 0.13}] -1.0
-        } else {
-            term::via1 [expr {$x - 0.13}] 1.0 [expr {$x + 0.13}] 4.5
-        }
-    }
-    set edge [expr {$half - 0.085}]
-    foreach x [list [expr {$device - $edge}] [expr {$device + $edge}]] {
-        term::via1 [expr {$x - 0.13}] 1.0 [expr {$x + 0.13}] 4.5
-    }
-    draw::rect metal2 [expr {$device - $edge - 0.16}] 1.0 [expr {$device + $edge + 0.16}] 4.5
+    term::split_columns $device $columns $half
+    draw::rect metal2 [expr {$device - $half - 0.075}] 1.0 [expr {$device + $half + 0.075}] 4.5
     draw::rect metal2 [expr {$device + [lindex $columns 1] - 0.16}] -4.5 \
         [expr {$device + [lindex $columns end-1] + 0.16}] -1.0
 

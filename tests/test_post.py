@@ -2,8 +2,6 @@
 # test_post.py   Timing plans, ramp offsets and isolation votes
 # ============================================================================
 
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -53,18 +51,6 @@ def test_ramp_that_never_crosses():
 # ----------------------------------------------------------------------------
 # Isolation votes
 # ----------------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def isolation_raw(tmp_path_factory):
-    """Raw file of the synthetic votes, written by ngspice for this run."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH, so the isolation tests can't run")
-    folder = tmp_path_factory.mktemp("isolation")
-    shutil.copy(CASES / "isolation.sp", folder)
-    done = subprocess.run(["ngspice", "-b", "isolation.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder
-
 
 def printed(text):
     return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}

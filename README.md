@@ -59,22 +59,22 @@ Netlist of every row with a figure: ocola_term and ocola_chain and ocola_dac and
 |---|---|---|---|---|
 | function_typical | at most 0 bits | 0 bits | tt | top |
 | function | at most 0 bits | 0 bits | tt, 4 values | top |
-| offset | at most 1 mV | 0.2381 mV | ss_hot sample 1, 32 values | top |
-| offset_stretch | at most 0.5 mV (stretch) | 0.2381 mV | ss_hot sample 1, 32 values | top |
-| offset_pre | printed only (stretch) | 2.95 mV | ss_cold sample 7, 32 values | top |
+| offset | at most 1 mV | 0.1855 mV | ss_hot sample 3, 32 values | top |
+| offset_stretch | at most 0.5 mV (stretch) | 0.1855 mV | ss_hot sample 3, 32 values | top |
+| offset_pre | printed only (stretch) | 2.506 mV | ss_cold sample 4, 32 values | top |
 | cal_cycles | at most 96 cycles | 66.78 cycles | tt, 4 values | top |
-| supply | at most 13 mA | 10.6 mA | tt | top |
+| supply | at most 13 mA | 10.61 mA | tt | top |
 | gain | at least 30 dB | 32.92 dB | ff_cold code=2, 4 values | ac |
-| bandwidth | at least 0.8 GHz | 1.098 GHz | ss_hot code=2, 4 values | ac |
-| bandwidth_stretch | at least 1.1 GHz (stretch) | 1.098 GHz | ss_hot code=2, 4 values | ac |
-| peaking | at most 1.5 dB | 0.8984 dB | ff_cold code=3, 16 values | ac |
-| stability | at most 5 % | 0.3821 % | ss_cold code=0, 16 values | stability |
-| eye | at least 0.75 UI | 0.9332 UI | ss_hot, 4 values | eye |
-| noise | at most 300 uVrms | 217.3 uVrms | ss_hot, 4 values | noise |
+| bandwidth | at least 0.8 GHz | 1.09 GHz | ss_hot code=2, 4 values | ac |
+| bandwidth_stretch | at least 1.1 GHz (stretch) | 1.09 GHz | ss_hot code=2, 4 values | ac |
+| peaking | at most 1.5 dB | 0.8963 dB | ff_cold code=3, 16 values | ac |
+| stability | at most 5 % | 0.4104 % | ss_cold code=0, 16 values | stability |
+| eye | at least 0.75 UI | 0.9319 UI | ss_hot, 4 values | eye |
+| noise | at most 300 uVrms | 217.5 uVrms | ss_hot, 4 values | noise |
 | comparator_offset | at most 5 mV | 2.34 mV | tt, sigma of 30 samples | comparator |
-| model_bandwidth | at most 10 % | 2.535 % | ss_hot, 4 values | model |
+| model_bandwidth | at most 10 % | 2.525 % | ss_hot, 4 values | model |
 | model_yield | at least 100 % | 100 % | tt, 4 values | model |
-| model_eye | at least 0.75 UI | 0.9839 UI | ss_hot, 4 values | model |
+| model_eye | at least 0.75 UI | 0.9838 UI | ss_hot, 4 values | model |
 | logic_bench | at most 0 checks | 0 checks | tt | logic |
 | logic_reset | at most 0 outputs | 0 outputs | tt | logic |
 | flow_violations | at most 0 violations | 0 violations | tt | flow |
@@ -90,10 +90,12 @@ Netlist of every row with a figure: ocola_term and ocola_chain and ocola_dac and
 | eye_modes | at least 0.75 UI | no figure, see signoff/pending | | modes |
 | bg_recovery | at most 30 ms | no figure, see signoff/pending | | bgloop |
 | bg_locked | at most 0 moves | no figure, see signoff/pending | | bgloop |
-| eye_trimmed | at least 0.75 UI | 0.9235 UI | ss_hot sample 1, 32 values | top |
-| offset_largest | at most 1 mV | 0.09758 mV | ss_hot, 2 values | largest |
-| offset_largest_pre | printed only (stretch) | 4.626 mV | ss_hot, 2 values | largest |
-| offset_isolation | at most 1 mV | 0.1971 mV | ss_hot cal_amp=2.0, 4 values | top |
+| eye_trimmed | at least 0.75 UI | 0.9314 UI | ss_hot sample 5, 32 values | top |
+| offset_largest | at most 1 mV | 0.07487 mV | ss_hot, 2 values | largest |
+| offset_largest_pre | printed only (stretch) | 4.142 mV | ss_hot, 2 values | largest |
+| offset_isolation | at most 1 mV | 0.197 mV | ss_hot cal_amp=2.0, 4 values | top |
+| offset_isolation_aligned | at most 1 mV | 0.2051 mV | ss_hot cal_amp=2.0 cal_shift=9, 8 values | top |
+| isolation_votes | at most 0 votes | 0 votes | tt, 4 values | isolation |
 | offset_powerup | at most 1 mV | 0.197 mV | ss_hot, 4 values | powerup |
 | dac_half_step | -0.6 to -0.4 codes | -0.5642 codes | ss_cold sample 6, 32 values | dac |
 | gain_fast_hot | at least 30 dB | 31.3 dB | ff_cold code=2 temp=85 vdd=1.71 | ac |
@@ -102,7 +104,7 @@ Netlist of every row with a figure: ocola_term and ocola_chain and ocola_dac and
 | los_load | at most 10 fF | 6.506 fF | ss_cold, 4 values | los |
 | los_corner | at most 1 MHz | no figure, see signoff/pending | | los |
 | chain_bandwidth | at least 0.8 GHz | 1.198 GHz | ss_hot code=2, 4 values | chain |
-| term_return_loss | at least 15 dB | 17.43 dB | ff_cold, 4 values | term |
+| term_return_loss | at least 15 dB | 16.08 dB | ff_cold, 4 values | term |
 | term_series | at most 30 ohm | 26.25 ohm | ss_hot, 2 values | term |
 | dac_dnl | at most 0.5 steps | 0.1861 steps | tt sample 8, 8 values | dac |
 | dac_dnl_corners | at most 0.5 steps | 0.2419 steps | ff_cold sample 8, 32 values | dac |
