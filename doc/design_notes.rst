@@ -1011,17 +1011,19 @@ in copies, so their runs are in that table alone.
 Before section 2.39 the top bench's runs set CI's time: a clean clone of
 c3922eb took 234 CPU-minutes, 145 of them in the top bench's 40 runs.
 
-The CI run behind the table, of a clean clone at deb9adc, took 189.7
-CPU-minutes (182.7 user, 7.0 system) and 31 min 49 s, so the budget is
+The CI run behind the table, of a clean clone at 17e4ed3, took 199.3
+CPU-minutes (192.0 user, 7.4 system) and 34 min 48 s, so the budget is
 missed. The change of section 2.43 added 8 calibrations with 2.0 Vpp on the
-source (row offset_isolation_aligned, 219 to 291 s each, 1,996 s in all) and
-the isolation bench (4 runs, 490 s). The benches that were there before took
-1.3 to 2.5 times as long as in the CI run of 7970cbb (eye 40 to 99 s, los
-593 to 1,072 s, flow 275 to 441 s, largest 725 to 1,000 s), so this machine
-ran slower, and the work of 7970cbb would have cost about 146 CPU-minutes on
-it. Three attempts to shorten the calibrations with data are recorded, each
-on the top bench at tt with the clock moved by 19 bits, the second and third
-as wall time beside a run of the deck as it is.
+source (row offset_isolation_aligned, 205 to 298 s each, 2,063 s in all) and
+the isolation bench (4 runs, 629 s). The benches that were there before took
+1.2 to 2.2 times as long as in the CI run of 7970cbb (eye 40 to 71 s, los
+593 to 1,015 s, flow 275 to 417 s, largest 725 to 1,025 s), so this machine
+ran slower, and the work of 7970cbb alone would have cost about 154
+CPU-minutes on it. The CI run of deb9adc, the same circuits and benches
+before the change of ``make top`` below, took 189.7 CPU-minutes on the same
+machine. Three attempts to shorten the calibrations with data are recorded,
+each on the top bench at tt with the clock moved by 19 bits, the second and
+third as wall time beside a run of the deck as it is.
 
 .. list-table::
    :header-rows: 1
@@ -1037,9 +1039,9 @@ as wall time beside a run of the deck as it is.
    * - Gear integration in place of trapezoidal
      - 19 % longer, dropped
 
-A calibration with data costs about 250 s against 60 s for a quiet one,
-because every PRBS edge in its 2.7 us sets steps of its own. The 12 such runs
-hold about 50 CPU-minutes, and they are what a later change must shorten.
+A calibration with data costs about 250 s against about 60 s for a quiet
+one, because every PRBS edge in its 2.7 us sets steps of its own. The 12 such
+runs hold 52 CPU-minutes, and they are what a later change must shorten.
 
 8. Behavioural model
 ====================
