@@ -288,8 +288,9 @@ draw::stack 3 4 $riseX $shuntY
 # guard ring. The odd ones go down: the well clamp's to the well tie on
 # metal3, the gate clamp's to the gate line over metal3.
 
-foreach device [list $wclampX $gclampX] columns [list $wclampCol $gclampCol] half [list $wclampHalf $gclampHalf] {
-    term::put [expr {$device == $wclampX ? $wclamp : $gclamp}] $device 0
+foreach cell [list $wclamp $gclamp] device [list $wclampX $gclampX] \
+        columns [list $wclampCol $gclampCol] half [list $wclampHalf $gclampHalf] {
+    term::put $cell $device 0
     term::split_columns $device $columns $half
     draw::rect metal2 [expr {$device - $half - 0.075}] 1.0 [expr {$device + $half + 0.075}] 4.5
     draw::rect metal2 [expr {$device + [lindex $columns 1] - 0.16}] -4.5 \

@@ -63,10 +63,6 @@ def pending_keys(path=ROOT / "signoff/pending"):
     return keys
 
 
-def is_pending(keys, config, row):
-    return pending_reason(keys, config, row) is not None
-
-
 def pending_reason(keys, config, row):
     """Head of the pending reason of a row (before its first colon, without the attempt count),
     or None for a row that is not pending."""

@@ -220,6 +220,7 @@ def votes_of(time, traces):
     output = differential(traces, "v(outp)", "v(outn)")
     comp = np.real(traces["v(comp)"])
     window = np.real(traces["v(dataw)"])
+    trim = [np.real(traces[f"v(d{bit})"]) for bit in range(6)]
 
     edges, direction = measure.crossings(time, clock, high)
     rising = edges[direction > 0]
@@ -235,7 +236,7 @@ def votes_of(time, traces):
         flag = np.interp(fall, time, window)
         if 0.1 < flag < 0.9:
             raise measure.MeasureError(f"the data window is {flag:.3f} at the sampling edge at {fall:.4g} s")
-        bits = [np.interp(fall, time, np.real(traces[f"v(d{bit})"])) for bit in range(6)]
+        bits = [np.interp(fall, time, line) for line in trim]
         votes.append({"code": int(measure.trim_code(bits, high)), "data": bool(flag > 0.5),
                       "high": bool(level > high), "output": float(np.interp(fall, time, output))})
     return votes
